@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+CELLS    := $(KIT)/libs.ref/sg13g2_stdcell
+PYTHON   ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all sequencer signoff test accept-plot clean
+
+all: sequencer
+
+# SEQUENCER
+sequencer: build/wake_seq.spice
+
+build/sg13g2_typ.lib: $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build
+	cp $< $@
+
+build/wake_seq.json: rtl/wake_seq.sv scripts/synth_wake_seq.ys build/sg13g2_typ.lib
+	yosys -q -l build/wake_seq.synth.log -s scripts/synth_wake_seq.ys
+
+build/wake_seq.spice: build/wake_seq.json wasvco/cellnet.py
+	$(PYTHON) -m wasvco.cellnet $< wake_seq --cells $(CELLS)/spice/sg13g2_stdcell.spice -o $@
+
+# SIGN-OFF AND TESTS
+signoff: all
+	signoff run signoff/wasvco.toml
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+accept-plot: all
+	signoff sim signoff/wasvco.toml accept --corner tt
+	$(PYTHON) -m wasvco.plot_accept build/signoff/wasvco.sim.accept/spec/accept/tt doc/accept_tt.png
+
+clean:
+	rm -rf build
