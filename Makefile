@@ -4,7 +4,7 @@ CELLS    := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all sequencer signoff test accept-plot clean
+.PHONY: all sequencer check signoff test accept-plot clean
 
 all: sequencer
 
@@ -22,8 +22,13 @@ build/wake_seq.spice: build/wake_seq.json wasvco/cellnet.py
 	$(PYTHON) -m wasvco.cellnet $< wake_seq --cells $(CELLS)/spice/sg13g2_stdcell.spice -o $@
 
 # SIGN-OFF AND TESTS
+check: signoff test
+
 signoff: all
-	signoff run signoff/wasvco.toml
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

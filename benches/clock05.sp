@@ -1,0 +1,37 @@
+wasvco clock at VCT 0.5 V, doubler running
+.include circuits/wasvco.spice
+.csparam vdd={vdd}
+
+* SUPPLY AND INPUTS
+VDD vdd 0 {vdd}
+VSRC src 0 0.5
+RSRC src vct 1k
+CRES vct 0 1n
+VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
+REN enx en 10k
+CEN en 0 20f
+VREFX refx 0 0.225
+RREF refx vref 100k
+CREF vref 0 1p
+
+* MACRO AND LOADS
+XDUT vct vref en vout clk rdy vdd 0 wasvco
+BLOAD vout 0 i=2u*tanh(max(v(vout),0)/0.05)
+CLOAD vout 0 5p
+CCLK clk 0 100f
+CRDY rdy 0 100f
+
+.control
+set num_threads=1
+let half = vdd/2
+save v(clk) v(vct) v(vout)
+tran 10n 60u
+meas tran tcycles trig v(clk) val=$&half rise=1 td=40u targ v(clk) val=$&half rise=11 td=40u
+meas tran vct_v avg v(vct) from=40u to=60u
+meas tran vout_v avg v(vout) from=40u to=60u
+let f_mhz = 10/tcycles/1e6
+print f_mhz
+print vct_v
+print vout_v
+.endc
+.end

@@ -1,0 +1,33 @@
+wasvco frequency against VCT in eight steps, core with the clock generator as load
+.include circuits/core.spice
+.csparam vdd={vdd}
+
+* SUPPLY AND INPUTS
+VDD vdd 0 {vdd}
+VSRC src 0 pwl(0 0.3 25u 0.3 25.1u 0.4 40u 0.4 40.1u 0.5 55u 0.5 55.1u 0.6 70u 0.6 70.1u 0.7
++ 85u 0.7 85.1u 0.8 100u 0.8 100.1u 0.9 115u 0.9 115.1u 1.0 130u 1.0)
+RSRC src vct 1k
+CRES vct 0 1n
+VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
+REN enx en 10k
+CEN en 0 20f
+VREFX refx 0 0.225
+RREF refx vref 100k
+CREF vref 0 1p
+
+* CORE WITH THE CLOCK GENERATOR AS LOAD
+XCORE vct vref en clk clki run halt eni vdda vddi vdd 0 core
+XCLK clki 0 halt vbst ph1 ph2 ph1h ph2h vddi 0 clkgen
+CCLK clk 0 100f
+CP1 ph1h 0 200f
+CP2 ph2h 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vct)
+tran 10n 130u
+wrdata linearity.txt v(clk) v(vct)
+.endc
+.end

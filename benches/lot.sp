@@ -1,0 +1,31 @@
+wasvco core frequency at VCT 0.5 V, one lot sample
+.include circuits/core.spice
+.csparam vdd={vdd}
+
+* SUPPLY AND INPUTS
+VDD vdd 0 {vdd}
+VSRC src 0 0.5
+RSRC src vct 1k
+CRES vct 0 1n
+VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
+REN enx en 10k
+CEN en 0 20f
+VREFX refx 0 0.225
+RREF refx vref 100k
+CREF vref 0 1p
+
+* CORE
+XCORE vct vref en clk clki run halt eni vdda vddi vdd 0 core
+CCLK clk 0 100f
+CLOAD clki 0 30f
+
+.control
+set num_threads=1
+let half = vdd/2
+save v(clk)
+tran 10n 40u
+meas tran tcycles trig v(clk) val=$&half rise=1 td=20u targ v(clk) val=$&half rise=11 td=20u
+let f_mhz = 10/tcycles/1e6
+print f_mhz
+.endc
+.end

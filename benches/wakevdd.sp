@@ -1,0 +1,50 @@
+wasvco wake-up at VCT 0.3 V with VDD rising while EN is high
+.include circuits/wasvco.spice
+.csparam vdd={vdd}
+
+* SUPPLY AND INPUTS
+VDD vdd 0 pwl(0 0 2u 0 12u {vdd})
+VSRC src 0 0.3
+RSRC src vct 1k
+CRES vct 0 1n
+VEN enx 0 pwl(0 0 2u 0 12u {vdd})
+REN enx en 10k
+CEN en 0 20f
+VREFX refx 0 0.225
+RREF refx vref 100k
+CREF vref 0 1p
+
+* MACRO AND LOADS
+XDUT vct vref en vout clk rdy vdd 0 wasvco
+BLOAD vout 0 i=2u*tanh(max(v(vout),0)/0.05)
+CLOAD vout 0 5p
+CCLK clk 0 100f
+CRDY rdy 0 100f
+
+.control
+set num_threads=1
+let half = vdd/2
+save v(vdd) v(en) v(xdut.ph1) v(xdut.clki) v(vout)
+tran 10n 90u
+let high = 0.9*vdd
+meas tran t_en when v(vdd)=$&high rise=1
+meas tran t_phase when v(xdut.ph1)=$&half rise=1
+let t_us = (t_phase - t_en)*1e6
+
+* ring cycles ahead of the first phase
+let cycles = 0
+let edge = 1
+while edge < 40
+  meas tran t_edge when v(xdut.clki)=$&half rise=$&edge
+  if t_edge >= t_phase
+    break
+  end
+  let cycles = edge
+  let edge = edge + 1
+end
+meas tran vout_v avg v(vout) from=80u to=90u
+print t_us
+print cycles
+print vout_v
+.endc
+.end

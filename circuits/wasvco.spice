@@ -1,0 +1,45 @@
+* WASVCO MACRO: CORE, CLOCK GENERATOR, DOUBLER AND WAKE-UP SEQUENCER
+.include circuits/core.spice
+.include build/wake_seq.spice
+
+.subckt wasvco_ctl RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS
+
+* sequencer reset until VDDI is valid
+XRP POR VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u               $ about 40 nA, so POR crosses VDDI/2 about 1 us after VDDI
+XRC POR VSS cap_cmim w=7u l=7u                                $ 75 fF sets the delay
+XRN POR HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ empties POR while halted
+XRN1 PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.5u              $ long, so PORB switches late on the slow ramp
+XRP1 PORB POR VDDI VDDI sg13_lv_pmos w=0.3u l=0.13u          $ unit
+XRN2 SEQEN PORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          $ unit
+XRP2 SEQEN PORB VDDI VDDI sg13_lv_pmos w=0.6u l=0.13u        $ unit
+
+* RDY clamped low while VDDI is off
+XYC RDYI HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u            $ weaker than the flip-flop output it meets at a halt
+
+* HOLD, high unless EN and RDY are both high
+XHN1 HOLD ENI HMID VSS sg13_hv_nmos w=0.6u l=0.45u           $ hv NAND on VDD, valid while VDDI is off
+XHN2 HMID RDYI VSS VSS sg13_hv_nmos w=0.6u l=0.45u           $ hv NAND on VDD
+XHP1 HOLD ENI VDD VDD sg13_hv_pmos w=0.6u l=0.45u            $ hv NAND on VDD
+XHP2 HOLD RDYI VDD VDD sg13_hv_pmos w=0.6u l=0.45u           $ hv NAND on VDD
+
+* RDY pin
+XON1 RDYB RDYI VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ first buffer stage on VDDA
+XOP1 RDYB RDYI VDDA VDDA sg13_lv_pmos w=1u l=0.13u           $ first buffer stage on VDDA
+XON2 RDY RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u              $ drives 100 fF off the macro
+XOP2 RDY RDYB VDDA VDDA sg13_lv_pmos w=2u l=0.13u            $ drives 100 fF off the macro
+XOO RDY HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ pin low while VDDA is off
+.ends wasvco_ctl
+
+.subckt wasvco VCT VREF EN VOUT CLK RDY VDD VSS
+XCORE VCT VREF EN CLK CLKI RUN HALT ENI VDDA VDDI VDD VSS core
+XSEQ CLKI SEQEN RUN RDYI VDDI VSS wake_seq
+XCTL RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS wasvco_ctl
+XCLK CLKI RDYI HALT VBST PH1 PH2 PH1H PH2H VDDI VSS clkgen
+XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDI VSS doubler
+
+* wire loads
+XWP1 PH1H VSS cparasitic c=20f                                $ phases across to the doubler
+XWP2 PH2H VSS cparasitic c=20f
+XWB VBST VSS cparasitic c=20f
+XWO VOUT VSS cparasitic c=30f
+.ends wasvco

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was read before any circuit was drawn, by readers who had no part in
+it, each looking for faults that a worked case can show. Every finding below was
+fixed in the plan without easing a requirement, and each has a bench or a run in
+this project. A finding whose bench does not exist yet is on the pending list
+(``signoff/pending``) and says so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - bench or run
+   * - R1
+     - An LV header of 10 um leaks about 60 nA at ff, 1.32 V and 70 C, so EN-low
+       current nears the 100 nA limit.
+     - eats the margin of idd_off
+     - hv PMOS headers and an hv EN buffer.
+     - ``off`` at fast
+   * - R2
+     - At ff, 70 C, 0.9 V with rhigh at its low end, f(0.5 V) reaches about
+       1.64 MHz, because resistor and supply spread no longer cancel.
+     - misses f_vct05 at a crossing
+     - Centre at 0.8 MHz at tt. A ring whose swing does not follow VDDI if the
+       crossing still misses.
+     - clock05, pump06 and wake at the crossings, outside CI. Not run yet
+       (pending ``crossings``).
+   * - R3
+     - Start and wake budgets added up to their limits with no margin.
+     - blocks ring_start and wake
+     - f(0.3 V) of at least 0.4 MHz at every corner, start-up budget 6 us.
+     - ``wake`` and ``start`` at every corner
+   * - R4
+     - A running doubler with VOUT stored at 1.1 V pumps about 10 uA back into a
+       fading VCT, so VCT never falls below the stop threshold.
+     - defeats the stop
+     - S4 closes only while CT is above VOUT.
+     - ``collapse``
+   * - R5
+     - A cross-coupled max(VBST, VOUT) selector loses a threshold of gate drive
+       at slow.
+     - blocks vout_vct06 at slow
+     - No selector. Every switch is an NMOS held off at VSS.
+     - ``pump06`` at slow
+   * - R6
+     - Near VCT = 0 nothing biases the comparator and the halted ring floats.
+     - loses energy, counts stray edges
+     - Comparator tail from the VCT-independent reference. RUN holds every ring
+       node.
+     - ``stop`` down to VCT = 0
+   * - R7
+     - An hv PMOS S4 cannot turn on near the restart threshold.
+     - loses energy
+     - S4 is a bootstrapped hv NMOS.
+     - ``wake`` prints VOUT at VCT 0.3 V (row wake_vout03)
+   * - R8
+     - An hv PMOS S4 forward-biases its well into the substrate at the first
+       start.
+     - latch-up risk
+     - S4 is an NMOS, so no p+ junction faces CT.
+     - ``pump06`` from an empty VOUT
+   * - R9
+     - S1 and S3 driven to VBST lose their overdrive as VCT rises at slow.
+     - stops the doubler above 0.8 V at slow
+     - S1 and S3 are bootstrapped, about 1.5 V of drive at any VCT.
+     - ``pump06`` at slow, ``accept``
+   * - R10
+     - An hv refresh pair in the booster sits below threshold at slow.
+     - can block vout_vct06
+     - LV refresh pair, level-shifter inputs sized for 0.1 V overdrive.
+     - ``clkgen`` at slow (row vbst_slow)
+   * - R11
+     - The VOUT budget counted half the switch loss of a 2:1 stage.
+     - degrades vout_vct06
+     - Ron at most 2.5 kohm at slow, budget minimum near 1.03 V.
+     - ``pump06`` prints the minimum and the mean of VOUT
+   * - R12
+     - With VCT 1.0 V and VOUT unloaded, a gate bootstrapped 1.5 V above CT sits
+       at 3.5 V (4.2 V at VDD 1.32 V), above the 3.3 V hv rating.
+     - wears the part out
+     - Boost limited near 1.5 to 1.8 V, S4's gate held at 3.3 V, hv gate
+       devices at least 0.6 um long.
+     - ``stress``, not built yet (pending)
+   * - R13
+     - EN high with the source dark still draws about 1 uA from VDD.
+     - defeats the halt
+     - Two rails. VDDA keeps only the reference, the comparator and the clamp
+       drivers. VDDI feeds the rest and is off while halted.
+     - ``halt`` at fast (row halt_idd)
+   * - R14
+     - EN rising removes the sequencer reset before its flip-flops have a supply,
+       so RDY can come up high.
+     - breaks the eight-cycle rule
+     - BIASOK holds RUN low until the reference is valid, and a power-on delay
+       on VDDI holds the sequencer reset until VDDI is valid.
+     - ``wake`` and ``wakevdd`` count ring cycles before the first phase (rows
+       wake_cycles, wakevdd_cycles). The worst flip-flop start state is not
+       forced yet (pending ``wake_worst_state``).
+   * - R15
+     - At 0.9 V with VOUT near 2.0 V, both S4 comparator inputs are above every
+       internal rail.
+     - defeats R4's fix
+     - The comparator runs from CT and VOUT themselves.
+     - ``collapse_high`` at slow
+   * - R16
+     - A comparator fed from CT and VOUT cannot decide on a stored VOUT of 0.7 V
+       at slow and lets S4 close.
+     - undoes R4's fix
+     - Decides over 0 to 2.0 V, keeps S4 open where it cannot decide unless
+       VOUT is below 0.3 V.
+     - ``restart`` at slow
+   * - R17
+     - EN falling leaves VBST charged over a collapsed VDDI, across an LV device.
+     - breaks the 1.65 V LV limit
+     - An hv NMOS discharges VBST while HALT is high.
+     - ``clkgen`` prints the discharge time. ``stress`` not built yet
+   * - R18
+     - S4's gate limit checked only at fast misses the slow, cold, 1.32 V case.
+     - breaks the hv gate limit
+     - Stress rows at every corner at VDD 1.32 V.
+     - ``stress``, not built yet (pending)
+   * - R19
+     - At the slow crossing VOUT and the wake have no margin.
+     - misses vout_vct06 at a crossing
+     - Budget at 0.66 MHz. Larger capacitors or R2's mend if the crossing run
+       misses.
+     - crossing runs, not run yet (pending ``crossings``)

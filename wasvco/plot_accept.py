@@ -1,0 +1,42 @@
+"""Plot the ring frequency against the VCT pin voltage from an accept run."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from wasvco.measure import cycles, read_wrdata  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="folder of one accept run (holds accept.txt)")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--from-us", type=float, default=30.0)
+    args = parser.parse_args(argv)
+
+    time, clock, pin = read_wrdata(os.path.join(args.run, "accept.txt"), ["time", "v(clk)", "v(vct)"])
+    starts, frequency, volts = cycles(time, clock, pin, 0.5 * (clock.max() + clock.min()))
+    keep = starts >= args.from_us * 1e-6
+    frequency, volts = frequency[keep] / 1e6, volts[keep]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    top.plot(volts, frequency, ".", markersize=2)
+    top.set_ylabel("f (MHz)")
+    bottom.plot(volts, frequency / volts, ".", markersize=2)
+    bottom.set_ylabel("f / VCT (MHz/V)")
+    bottom.set_xlabel("VCT at the pin (V)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.set_title(f"accept, {os.path.basename(os.path.normpath(args.run))}, schematic")
+    figure.tight_layout()
+    figure.savefig(args.output, dpi=100)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
