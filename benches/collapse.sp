@@ -19,7 +19,7 @@ CREF vref 0 1p
 
 * MACRO AND LOADS
 XDUT vctpin vref en vout clk rdy vdd 0 wasvco
-BLOAD vout 0 i=2u*tanh(max(v(vout),0)/0.05)
+BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
 CLOAD vout 0 5p
 CCLK clk 0 100f
 CRDY rdy 0 100f

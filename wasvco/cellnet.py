@@ -61,7 +61,9 @@ def to_spice(design, top, orders):
             if bit in ("0", "1"):
                 raise ValueError(f"cell {cell_name}: pin {pin} is tied to a constant")
             nodes.append(names[bit])
-        lines.append(f"xu{number} {' '.join(nodes)} {kind}")
+        # flip-flops are named after their Q net, so that benches can set their state by .ic
+        label = f"xff_{nodes[0]}" if kind.startswith("sg13g2_df") else f"xu{number}"
+        lines.append(f"{label} {' '.join(nodes)} {kind}")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,33 @@
+.subckt stopcmp VCT VREF PBIAS BIASOK RUN VDDA VSS
+
+* INPUT STAGE
+XMT TAIL PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u m=3  $ three reference units, about 10 nA
+XMA DA VCT TAIL VDDA sg13_lv_pmos w=2u l=4u            $ 8 um2 pair, offset sigma about 1 mV
+XMB OUT VREF TAIL VDDA sg13_lv_pmos w=2u l=4u          $ 8 um2 pair, offset sigma about 1 mV
+XMLA DA DA VSS VSS sg13_lv_nmos w=0.5u l=16u           $ 8 um2 mirror, narrow and long to keep VGS clear of leakage at fast
+XMLB OUT DA VSS VSS sg13_lv_nmos w=0.5u l=16u          $ 8 um2 mirror, matches XMLA
+
+* HYSTERESIS
+* About a sixth of the tail goes to the side that holds the present decision, so the trip sits about 12 mV beyond VREF.
+XMHA HA PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=2.2u     $ about 0.45 unit
+XMHB HB PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=2.2u     $ about 0.45 unit
+XMSA DA GO HA VDDA sg13_lv_pmos w=0.3u l=0.5u          $ feeds DA while halted
+XMSB OUT GOB HB VDDA sg13_lv_pmos w=0.3u l=0.5u        $ feeds OUT while running
+
+* GAIN STAGE
+XMCN STOP OUT VSS VSS sg13_lv_nmos w=0.3u l=8u         $ near the diode's current density, so OUT trips where its VDS matches the diode's
+XMCP STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u     $ one unit, drawn only while running
+
+* OUTPUT LOGIC
+XI1P GO STOP VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv inverter, leaks little at fast
+XI1N GO STOP VSS VSS sg13_hv_nmos w=0.3u l=0.5u        $ hv inverter, leaks little at fast
+XI2P GOB GO VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u       $ hv inverter, leaks little at fast
+XI2N GOB GO VSS VSS sg13_hv_nmos w=0.3u l=0.5u         $ hv inverter, leaks little at fast
+XNAP1 RUNB GO VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u     $ NAND of GO and BIASOK
+XNAP2 RUNB BIASOK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u $ NAND of GO and BIASOK
+XNAN1 RUNB GO NAND VSS sg13_hv_nmos w=0.6u l=0.5u      $ stacked pair sized for the VDDA 0.9 V corner
+XNAN2 NAND BIASOK VSS VSS sg13_hv_nmos w=0.6u l=0.5u   $ stacked pair sized for the VDDA 0.9 V corner
+XI3P RUN RUNB VDDA VDDA sg13_hv_pmos w=1u l=0.5u       $ drives about 15 fF of RUN loads
+XI3N RUN RUNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       $ pulls RUN low whenever BIASOK is low
+
+.ends stopcmp

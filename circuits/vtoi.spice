@@ -1,0 +1,60 @@
+.subckt vtoi VCT IRING PBIAS BIASOK VDDA VDDI VSS
+
+* REFERENCE CORE
+* Unit device sg13_lv_pmos w=0.5u l=1u with its source on VDDA sources 3 nA at tt from PBIAS.
+XMP1 PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u   $ unit diode, 3 nA in weak inversion
+XMP2 NBIAS PBIAS RS VDDA sg13_lv_pmos w=0.5u l=1u m=4  $ four units, so RS sits UT ln 4 below VDDA
+XRREF VDDA RS VDDA rhigh w=0.5u l=98u b=19           $ 6.3 Mohm carries XMP2 and XMSB, two units; drawn over an n-well on VDDA so RS follows VDDA steps
+XMN1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u      $ hv keeps VGS near 0.45 V, saturated at nA
+XMN2 PBIAS NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u      $ matches XMN1
+
+* START-UP
+* XMSB runs from RS, so its pull-down beats XMSA's pull-up until the drop across RREF reaches half its final value.
+XMSA START PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u m=2 $ two units pull up
+XMSB SENSE PBIAS RS VDDA sg13_lv_pmos w=0.5u l=1u m=4   $ four units from RS, one unit when running
+XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=0.5u l=1u       $ hv diode, saturated at nA
+XMSM START SENSE VSS VSS sg13_hv_nmos w=0.5u l=1u       $ copies XMSB onto START
+XMST NBIAS START VDDA VDDA sg13_hv_pmos w=0.3u l=4u   $ injects while START is low, long to limit the overshoot
+
+* BIASOK
+* DELAY charges from two units once START is high and is cleared at once when START falls.
+XI1P STARTB START VDDA VDDA sg13_lv_pmos w=0.3u l=1u  $ LV so the chain follows a low VDDA, long for leakage
+XI1N STARTB START VSS VSS sg13_hv_nmos w=0.3u l=0.5u  $ hv, low leakage at fast
+XMDP DELAY PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u m=2 $ two units, about 1 us into the gate load
+XMDN DELAY STARTB VSS VSS sg13_hv_nmos w=0.3u l=0.5u  $ clears DELAY
+XMDC VSS DELAY VSS VSS sg13_hv_nmos w=1u l=1u         $ gate cap, holds BIASOK until the core settles
+XI2P DELAYB DELAY VDDA VDDA sg13_lv_pmos w=0.3u l=1u  $ long for leakage
+XI2N DELAYB DELAY VSS VSS sg13_hv_nmos w=0.3u l=0.5u  $ hv, low leakage at fast
+XI3P BIASOK DELAYB VDDA VDDA sg13_lv_pmos w=0.6u l=1u $ drives the BIASOK route
+XI3N BIASOK DELAYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ LV, holds BIASOK low from a low VDDA
+XCP PBIAS VSS cparasitic c=10f                       $ route to stopcmp
+
+* DIVIDER
+* Five equal 2 Mohm segments keep the ratio free of end effects.
+XRD1 VCT D1 VSS rhigh w=0.5u l=123u b=4              $ 2 Mohm unit segment
+XRD2 D1 D2 VSS rhigh w=0.5u l=123u b=4               $ 2 Mohm unit segment
+XRD3 D2 D3 VSS rhigh w=0.5u l=123u b=4               $ 2 Mohm unit segment
+XRD4 D3 VDIV VSS rhigh w=0.5u l=123u b=4             $ 2 Mohm unit segment
+XRD5 VDIV FOOT VSS rhigh w=0.5u l=123u b=4           $ 2 Mohm unit segment
+XMSW FOOT VDDI VSS VSS sg13_hv_nmos w=1u l=0.45u     $ opens with VDDI, hv so the halted divider leaks nothing
+
+* OTA BIAS ON VDDI
+XMBN PBI NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u        $ one-unit copy of XMN1
+XMBP PBI PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u        $ local unit diode, keeps VDDI steps off PBIAS
+
+* OTA
+XMT TAIL PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u m=10   $ 30 nA tail
+XMIA OTAD VDIV TAIL VDDI sg13_lv_pmos w=2u l=4u      $ 8 um2 pair, offset sigma about 1 mV
+XMIB OTAO VR TAIL VDDI sg13_lv_pmos w=2u l=4u        $ 8 um2 pair, offset sigma about 1 mV
+XMLA OTAD OTAD VSS VSS sg13_lv_nmos w=0.5u l=8u      $ narrow and long for VGS above 0.1 V at fast
+XMLB OTAO OTAD VSS VSS sg13_lv_nmos w=0.5u l=8u      $ matches XMLA
+
+* FOLLOWER AND RSET
+XMF FD OTAO VR VSS sg13_lv_nmos w=2u l=2u            $ weak inversion up to 235 nA, gate below the pair sources
+XRSET VR VSS VSS rhigh w=0.5u l=131u b=1             $ 850 kohm
+
+* IRING MIRROR
+XMMD FD FD VDDI VDDI sg13_lv_pmos w=4u l=8u          $ 32 um2 diode, ratio error under 1%
+XMMO IRING FD VDDI VDDI sg13_lv_pmos w=4u l=8u       $ 1:1 copy to the ring
+
+.ends vtoi

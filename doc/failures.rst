@@ -1,0 +1,98 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Entries marked open are
+not fixed yet and stand on the pending list.
+
+V-to-I converter and reference
+------------------------------
+
+- BIASOK rose to 0.4 V while VDDA ramped. The hv inverters of the BIASOK chain
+  are undefined below their threshold. Fixed with LV devices in the chain.
+- The reference overshot, collapsed and took about 10 us to recover. RREF's
+  capacitance to VSS made its low end lag VDDA, and PBIAS carried a large load.
+  A START detector that sensed only a ratio was fooled by the lagging PBIAS.
+  Fixed with RREF's bulk on VDDA (drawn over an n-well), a smaller unit device
+  and a level-sensing detector running from the resistor node.
+- A wide, long LV NMOS conducts 70 to 146 nA at zero gate voltage at fast. The
+  reference mirrors moved to hv NMOS, and the comparator and OTA loads to
+  narrow, long LV NMOS.
+- Open: in one of 30 mismatch samples at slow the reference does not start
+  (START hangs near 0.27 V, so BIASOK and RUN never rise). The start-up detector
+  uses 0.5 um2 hv NMOS with only a 2:1 margin. Larger NMOS stopped the core from
+  starting because of the extra NBIAS capacitance.
+- Open: the reference current spreads from 4.6 to 54 nA across mismatch
+  samples, because RREF drops only 36 mV against the hv NMOS mismatch. At fast
+  this would break the halt budget.
+
+Stop comparator
+---------------
+
+- A first comparator with cross-coupled loads had 0.1 mV of hysteresis at fast,
+  30 mV at slow and a delay of 8 to 24 us. It was replaced by a mirror-loaded
+  stage whose output steers a sixth of the tail into one side, which gives 22 to
+  26 mV of static hysteresis at every corner.
+- That comparator showed -25 mV of offset at fast, because the diode and output
+  drain voltages differed. Fixed by sizing the gain-stage NMOS to the diode's
+  current density.
+
+Ring oscillator
+---------------
+
+- f/IRING fell 4.4% from 70 to 235 nA. LV NMOS copies carried 1.3 to 1.8 times
+  the diode current, and the ratio fell with current even at L = 10 um. Fixed
+  with an hv NMOS diode and hv starving devices.
+- With the mirror fixed, f/IRING rose 7.6% over the range. With equal pull-up
+  and pull-down currents both trip points move with log(I) the same way. Fixed
+  with pull-ups at 2.5 times the pull-downs (0.39% at tt). The cancellation
+  depends on VDD, so slow still shows 4.9% (open, inside the 8% of the
+  specification for the whole macro but with little margin left).
+- A switch at the rail with the starving device at the output gave 2.6% at tt
+  and 8.5% at slow, so that arrangement was dropped.
+
+Clock generator
+---------------
+
+- A 0.75 ns runt PH1 appeared at RDY. The rising-edge flip-flop that took RDY
+  raced through on the slow edge at the falling clock. Fixed with a latch that
+  is open only in the non-overlap gap, opened one inverter later than the first
+  try, which still left a 1.2 ns runt.
+- The non-overlap gap was 17.5 ns at tt. The delay capacitor went from 37.5 to
+  54 fF, giving 22.7 ns.
+- VBST reached only 1.646 V at slow with 7.3 pF pump capacitors and a 3 pF
+  reservoir. Raised to 12 pF and 6 pF, giving 1.704 V.
+- Open: the clock generator draws 3.75 uA at tt against the 1.6 uA of the plan,
+  because the doubler's gate drive alone needs about 2.8 uA from VDDI.
+- Open: when VDDI collapses with HALT still low, VBST falls only to about the
+  old VDDI and waits for HALT to clear it.
+
+Doubler
+-------
+
+- The S4 comparator was slow. The CT step kicked the common gate through the
+  input device's capacitance, and the 30 nA bias took hundreds of ns to
+  recover. Fixed with 96 fF from the common gate to VOUT and a smaller pair.
+- The floating bootstrap plate of S4 went negative, because S4's start device
+  was gated by the slowly rising comparator output and the driver's keeper
+  dragged the capacitor top down. Fixed with a weaker keeper, a wider start
+  device and S4's start delayed 10 to 30 ns after PH2.
+- Open: S4's gate reaches 3.86 V at fast and 4.05 V at ss, 0 C, 1.32 V with VCT
+  1.0 V and VOUT unloaded. The two-diode clamp from gate to bottom plate cannot
+  absorb the bootstrap charge. The 3.3 V hv limit is broken.
+- Open: each bootstrap capacitor loses its whole charge at every turn-off,
+  because the gate driver is still on when the gate is pulled down. The VBST
+  current is 1.8 uA at tt.
+- Open: the S4 comparator is an hv common-gate pair that needs 0.6 to 0.7 V of
+  supply to decide, so between about 0.35 and 0.7 V it rests open.
+
+Whole macro
+-----------
+
+- Open: every whole-macro transient stops with "Timestep too small" within a
+  few microseconds of EN rising, at the moment BIASOK, RUN and VDDI switch on,
+  or later as the ring starts. The block benches run, and the stop bench fails
+  in 3 of 30 mismatch samples at tt the same way. The trouble node that ngspice
+  names is the first node of the deck whatever is connected to it, so the
+  failure sits inside a device model. Integration method, step limits,
+  tolerances, shunts and replacing the resistors, capacitors or hv devices by
+  others did not remove it.
