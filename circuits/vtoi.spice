@@ -1,19 +1,20 @@
 .subckt vtoi VCT IRING PBIAS BIASOK VDDA VDDI VSS
 
 * REFERENCE CORE
-* Unit device sg13_lv_pmos w=0.5u l=1u with its source on VDDA sources 3 nA at tt from PBIAS.
-XMP1 PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u   $ unit diode, 3 nA in weak inversion
-XMP2 NBIAS PBIAS RS VDDA sg13_lv_pmos w=0.5u l=1u m=4  $ four units, so RS sits UT ln 4 below VDDA
-XRREF VDDA RS VDDA rhigh w=0.5u l=98u b=19           $ 6.3 Mohm carries XMP2 and XMSB, two units; drawn over an n-well on VDDA so RS follows VDDA steps
-XMN1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u      $ hv keeps VGS near 0.45 V, saturated at nA
-XMN2 PBIAS NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u      $ matches XMN1
+* Unit device sg13_lv_pmos w=0.5u l=1u with its source on VDDA sources 3.3 nA at tt from PBIAS.
+XMP1 PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u   $ unit diode, 3.3 nA in weak inversion
+XMP2 NBIAS PBIAS RS VDDA sg13_lv_pmos w=4u l=1u       $ eight units at one unit of current, so RS sits UT ln 8 below VDDA
+XRREF VDDA RS VDDA rhigh w=0.5u l=270u b=19         $ 16 Mohm carries XMP2 and XMSB; drawn over an n-well on VDDA so RS follows VDDA steps
+XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u     $ 4 um2 mirror, offset sigma 2.8 mV; narrow and long stays saturated at fast
+XMN2 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u       $ matches XMN1
 
 * START-UP
-* XMSB runs from RS, so its pull-down beats XMSA's pull-up until the drop across RREF reaches half its final value.
-XMSA START PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u m=2 $ two units pull up
-XMSB SENSE PBIAS RS VDDA sg13_lv_pmos w=0.5u l=1u m=4   $ four units from RS, one unit when running
-XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=0.5u l=1u       $ hv diode, saturated at nA
-XMSM START SENSE VSS VSS sg13_hv_nmos w=0.5u l=1u       $ copies XMSB onto START
+* XMSB runs from RS, so it outweighs XMSA three to one until the drop across RREF passes UT ln 3.
+XCST START VSS cap_cmim w=2u l=2u                     $ holds START low while VDDA rises
+XMSA START PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u   $ one unit pulls up
+XMSB SENSE PBIAS RS VDDA sg13_lv_pmos w=1.5u l=1u     $ three units from RS, under half a unit when running
+XMSD SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ 2 um2 mirror, 12% sigma against the 3:1 margin
+XMSM START SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ copies XMSB onto START
 XMST NBIAS START VDDA VDDA sg13_hv_pmos w=0.3u l=4u   $ injects while START is low, long to limit the overshoot
 
 * BIASOK
@@ -39,7 +40,7 @@ XRD5 VDIV FOOT VSS rhigh w=0.5u l=123u b=4           $ 2 Mohm unit segment
 XMSW FOOT VDDI VSS VSS sg13_hv_nmos w=1u l=0.45u     $ opens with VDDI, hv so the halted divider leaks nothing
 
 * OTA BIAS ON VDDI
-XMBN PBI NBIAS VSS VSS sg13_hv_nmos w=0.5u l=1u        $ one-unit copy of XMN1
+XMBN PBI NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u       $ one-unit copy of XMN1
 XMBP PBI PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u        $ local unit diode, keeps VDDI steps off PBIAS
 
 * OTA

@@ -40,7 +40,8 @@ this project. A finding whose bench does not exist yet is on the pending list
        fading VCT, so VCT never falls below the stop threshold.
      - defeats the stop
      - S4 closes only while CT is above VOUT.
-     - ``collapse``
+     - ``collapse`` (whole macro, not running yet) and ``doubler_back`` (doubler
+       alone, returns 0.013 to 0.064 nC over the corners and lets VCT fall to 0)
    * - R5
      - A cross-coupled max(VBST, VOUT) selector loses a threshold of gate drive
        at slow.
@@ -85,13 +86,15 @@ this project. A finding whose bench does not exist yet is on the pending list
      - wears the part out
      - Boost limited near 1.5 to 1.8 V, S4's gate held at 3.3 V, hv gate
        devices at least 0.6 um long.
-     - ``stress``, not built yet (pending)
+     - ``stress_run`` and ``stress_vdd`` are written but the whole macro does
+       not simulate yet. The doubler alone puts S4's gate at 3.86 V at fast and
+       4.05 V at ss, 0 C, 1.32 V, so the fault still holds (pending)
    * - R13
      - EN high with the source dark still draws about 1 uA from VDD.
      - defeats the halt
      - Two rails. VDDA keeps only the reference, the comparator and the clamp
        drivers. VDDI feeds the rest and is off while halted.
-     - ``halt`` at fast (row halt_idd)
+     - ``halt`` at fast (row halt_idd), written, not running yet (pending)
    * - R14
      - EN rising removes the sequencer reset before its flip-flops have a supply,
        so RDY can come up high.
@@ -99,14 +102,15 @@ this project. A finding whose bench does not exist yet is on the pending list
      - BIASOK holds RUN low until the reference is valid, and a power-on delay
        on VDDI holds the sequencer reset until VDDI is valid.
      - ``wake`` and ``wakevdd`` count ring cycles before the first phase (rows
-       wake_cycles, wakevdd_cycles). The worst flip-flop start state is not
-       forced yet (pending ``wake_worst_state``).
+       wake_cycles, wakevdd_cycles) and start the flip-flops at RDY high,
+       count 7 by .ic. Written, not running yet (pending).
    * - R15
      - At 0.9 V with VOUT near 2.0 V, both S4 comparator inputs are above every
        internal rail.
      - defeats R4's fix
      - The comparator runs from CT and VOUT themselves.
-     - ``collapse_high`` at slow
+     - ``collapse_high`` at slow (pending). ``doubler_back`` from VCT 1.0 V and
+       VOUT 2.0 V keeps S4 open at every corner
    * - R16
      - A comparator fed from CT and VOUT cannot decide on a stored VOUT of 0.7 V
        at slow and lets S4 close.
@@ -118,12 +122,13 @@ this project. A finding whose bench does not exist yet is on the pending list
      - EN falling leaves VBST charged over a collapsed VDDI, across an LV device.
      - breaks the 1.65 V LV limit
      - An hv NMOS discharges VBST while HALT is high.
-     - ``clkgen`` prints the discharge time. ``stress`` not built yet
+     - ``clkgen`` prints the discharge time (0.94 us at tt, 1.66 us at slow).
+       ``stress_vdd`` is written, not running yet
    * - R18
      - S4's gate limit checked only at fast misses the slow, cold, 1.32 V case.
      - breaks the hv gate limit
      - Stress rows at every corner at VDD 1.32 V.
-     - ``stress``, not built yet (pending)
+     - ``stress_run`` and ``stress_vdd`` at every corner at 1.32 V (pending)
    * - R19
      - At the slow crossing VOUT and the wake have no margin.
      - misses vout_vct06 at a crossing

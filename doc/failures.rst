@@ -17,13 +17,23 @@ V-to-I converter and reference
 - A wide, long LV NMOS conducts 70 to 146 nA at zero gate voltage at fast. The
   reference mirrors moved to hv NMOS, and the comparator and OTA loads to
   narrow, long LV NMOS.
-- Open: in one of 30 mismatch samples at slow the reference does not start
-  (START hangs near 0.27 V, so BIASOK and RUN never rise). The start-up detector
-  uses 0.5 um2 hv NMOS with only a 2:1 margin. Larger NMOS stopped the core from
-  starting because of the extra NBIAS capacitance.
-- Open: the reference current spreads from 4.6 to 54 nA across mismatch
-  samples, because RREF drops only 36 mV against the hv NMOS mismatch. At fast
-  this would break the halt budget.
+- In one of 30 mismatch samples at slow the reference did not start (START
+  hung near 0.27 V, so BIASOK and RUN never rose). The start-up detector used
+  0.5 um2 hv NMOS with only a 2:1 margin. Fixed with a 3:1 LV PMOS ratio, a
+  2 um2 LV NMOS mirror and a small capacitor that holds START low while VDDA
+  rises.
+- The reference current spread from 4.6 to 54 nA across mismatch samples,
+  because RREF dropped only 36 mV against the hv NMOS mismatch. Fixed with a
+  density ratio of 8 (about 54 mV across RREF) and a 4 um2 LV NMOS mirror. The
+  halt current of reference and comparator now spreads from 9.7 to 17.6 nA.
+- A first try of that mirror (LV NMOS of 2/2 um) gave 1.1 nA at tt and 0.13 nA
+  at slow, because the mirror sat at 40 mV of gate voltage and was not
+  saturated. Narrow, long devices (0.5/8 um) fixed it.
+- A 24 Mohm RREF overshot, dipped to about 1 nA and took 10 us to recover. The
+  rhigh's distributed capacitance to its well makes the delay grow with R
+  squared, and the model's l is per segment. RREF is about 16 Mohm now.
+- Open: BIASOK can rise while the reference current is still off its final
+  value (up to 15 times at tt during the overshoot, 0.77 times at slow).
 
 Stop comparator
 ---------------

@@ -32,7 +32,24 @@ Applications" (Guilar, Amirtharajah, Hurst, Lewis, ISSCC 2009, paper 17.7, Figur
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet). Figures from
+`signoff run signoff/wasvco.toml` and from `signoff sim signoff/wasvco.toml BENCH --corner C`
+on 2026-12-22. Whole-macro and core transients do not run yet: they stop with
+"Timestep too small" as the rails switch on (doc/failures.rst), so every row that needs
+them is open and listed in `signoff/pending`.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| f_vct05, f_linearity, vout_vct06, accept_tracking, wake, power, ring_start | specification | open | open | open | whole macro or core stops at EN |
+| idd_off, EN low | at most 100 nA | | | 0.33 nA | `signoff run`, bench off |
+| loop_margin | at least 45 deg | 53.3 deg | 56.6 deg | 50.4 deg | `signoff run`, bench loop |
+| lot_stop, lot_restart (30 samples) | 0.200 V, 0.250 V | | 29 of 30 samples 0.2036 to 0.2156 V and 0.2319 to 0.2428 V, one sample never starts | | `signoff run`, bench stop |
+| vbst_slow (own) | at least 1.7 V | 2.29 V | 1.704 V | 2.52 V | bench clkgen |
+| ring_tracking (own, ring alone) | at most 8% | 0.39% | 4.94% | 0.36% | bench ring |
+| ring_start_block (own, ring alone) | at most 6 us | 4.01 us | 3.74 us | 3.96 us | bench ring |
+| doubler_vout (own, doubler alone, Vct 0.6 V) | at least 0.95 V | 1.017 V | 0.967 V | 1.048 V | bench doubler |
+| doubler_gate (own, doubler alone, Vct 0.6 V) | at most 3.3 V | 2.95 V | 2.56 V | 3.04 V | bench doubler |
+| doubler_back (own, doubler alone) | at most 0.1 nC | 0.021 nC | 0.013 nC | 0.064 nC | bench doubler_back |
 
 ## Use
 
