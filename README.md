@@ -42,8 +42,8 @@ them is open and listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | f_vct05, f_linearity, vout_vct06, accept_tracking, wake, power, ring_start | specification | open | open | open | whole macro or core stops at EN |
 | idd_off, EN low | at most 100 nA | | | 0.33 nA | `signoff run`, bench off |
-| loop_margin | at least 45 deg | 53.3 deg | 56.6 deg | 50.4 deg | `signoff run`, bench loop |
-| lot_stop, lot_restart (30 samples) | 0.200 V, 0.250 V | | 29 of 30 samples 0.2036 to 0.2156 V and 0.2319 to 0.2428 V, one sample never starts | | `signoff run`, bench stop |
+| loop_margin | at least 45 deg | 53.6 deg | 56.6 deg | 49.9 deg | `signoff run` (fast), bench loop |
+| lot_stop, lot_restart (30 samples) | 0.200 V, 0.250 V | | 29 of 30 samples stop at 0.204 V or above and restart at 0.243 V or below, sample 26 stops with "Timestep too small" | | `signoff run`, bench stop |
 | vbst_slow (own) | at least 1.7 V | 2.29 V | 1.704 V | 2.52 V | bench clkgen |
 | ring_tracking (own, ring alone) | at most 8% | 0.39% | 4.94% | 0.36% | bench ring |
 | ring_start_block (own, ring alone) | at most 6 us | 4.01 us | 3.74 us | 3.96 us | bench ring |
