@@ -103,6 +103,11 @@ Whole macro
   or later as the ring starts. The block benches run, and the stop bench fails
   in 3 of 30 mismatch samples at tt the same way. The trouble node that ngspice
   names is the first node of the deck whatever is connected to it, so the
-  failure sits inside a device model. Integration method, step limits,
-  tolerances, shunts and replacing the resistors, capacitors or hv devices by
-  others did not remove it.
+  failure sits inside a device model. With ``set ngdebug`` ngspice shows the
+  Newton solution turning NaN in the first iteration of the failing step, and
+  the DC operating point with EN high from the start fails the same way.
+  Integration method, step limits down to 0.5 ns, tolerances, shunts, KLU, the
+  PSP leakage and impact-ionisation switches, and replacing the resistors,
+  capacitors or hv devices by others did not remove it. A DC sweep of every
+  device geometry of the design over -1.5 to 3.5 V gives no NaN. Backward Euler
+  (gear, maxord=1) runs through, at about 30 s per simulated microsecond.

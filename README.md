@@ -60,6 +60,9 @@ make accept-plot    # acceptance ramp at typical, plots f against VCT into doc/a
 make check          # builds from source, runs signoff on every configuration, runs the tests
 ```
 
+The acceptance bench does not run to its end yet (see Results), so `make accept-plot` stops
+without a plot until the whole macro simulates.
+
 `make check` is the test command that CI runs (`.ci/run`). It needs ngspice, Yosys, the IHP
 SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool.
 signoff runs every bench of `signoff/wasvco.toml` at the typical, slow and fast corners and holds
