@@ -111,3 +111,11 @@ Whole macro
   capacitors or hv devices by others did not remove it. A DC sweep of every
   device geometry of the design over -1.5 to 3.5 V gives no NaN. Backward Euler
   (gear, maxord=1) runs through, at about 30 s per simulated microsecond.
+  Tracing the model calls showed the cause: the Newton iterates run away to
+  10^4 to 10^12 V within a few iterations, because nothing limits the step per
+  iteration for the PSP103 devices, and the model then takes the log of a
+  negative number. The first runaway sits on high-impedance nodes such as the
+  ring's diode-fed IRING node and the doubler's bootstrap nodes.
+  ``.option nodedamping=1`` lets the core's operating point converge but not the
+  whole macro's. Still open: the likely mends are a real DC path or a start
+  value on those nodes, or damping that reaches the whole macro.
