@@ -111,7 +111,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--netlists", nargs="+", default=["run.sp", "cells.spice"])
-    parser.add_argument("--prefix", default="", help="figure name prefix")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
 
@@ -124,7 +123,7 @@ def main(argv=None):
         if kind not in result:
             raise SystemExit(f"no {kind} device in the netlist")
         peak, path = result[kind]
-        print(f"{args.prefix}{kind}_max_v = {peak:.4f}")
+        print(f"{kind}_max_v = {peak:.4f}")
         print(f"worst {kind} device: {path}")
     return 0
 
