@@ -1,10 +1,15 @@
 wasvco acceptance ramp, VCT 0.3 to 1.0 V through 10 kohm
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). The 10 kohm and 1 nF source lags the ramp by about 0.3 V, so the
+* source runs to 1.25 V for the pin to pass 1.0 V; each cycle's frequency is
+* divided by the pin voltage averaged over that cycle.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VSRC src 0 pwl(0 0.3 40u 0.3 340u 1.0 350u 1.0)
+VSRC src 0 pwl(0 0.31 5u 0.31 28u 1.25 36u 1.25)
 RSRC src vct 10k
 CRES vct 0 1n
 VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -26,9 +31,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vct) v(vout)
-tran 10n 350u
+tran 10n 36u 0 2n
 wrdata accept.txt v(clk) v(vct)
-meas tran vout_end_v find v(vout) at=350u
+meas tran vout_end_v avg v(vout) from=34u to=36u
 print vout_end_v
 .endc
 .end

@@ -1,11 +1,14 @@
 wasvco frequency against VCT in eight steps, core with the clock generator as load
 .include circuits/core.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
+* ring's edges (doc/failures.rst, whole macro).
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VSRC src 0 pwl(0 0.3 25u 0.3 25.1u 0.4 40u 0.4 40.1u 0.5 55u 0.5 55.1u 0.6 70u 0.6 70.1u 0.7
-+ 85u 0.7 85.1u 0.8 100u 0.8 100.1u 0.9 115u 0.9 115.1u 1.0 130u 1.0)
+VSRC src 0 pwl(0 0.3 15u 0.3 15.1u 0.4 25u 0.4 25.1u 0.5 35u 0.5 35.1u 0.6 45u 0.6 45.1u 0.7
++ 55u 0.7 55.1u 0.8 65u 0.8 65.1u 0.9 75u 0.9 75.1u 1.0 85u 1.0)
 RSRC src vct 1k
 CRES vct 0 1n
 VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -27,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vct)
-tran 10n 130u
+tran 10n 85u 0 2n
 wrdata linearity.txt v(clk) v(vct)
 .endc
 .end

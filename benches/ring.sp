@@ -1,4 +1,7 @@
 ring oscillator block bench
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
+* ring's edges (doc/failures.rst, whole macro).
 
 * SUPPLIES
 Vdd03 vdd03 0 {vdd}
@@ -35,7 +38,7 @@ XCup clkup 0 cparasitic c=30f
 
 .control
 set num_threads=1
-tran 5n 32u
+tran 5n 32u 0 2n
 
 * FREQUENCY OVER TEN PERIODS
 let half = v(vdd03)/2

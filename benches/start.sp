@@ -1,6 +1,9 @@
 wasvco ring start-up after EN at VCT 0.3 V
 .include circuits/core.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
+* ring's edges (doc/failures.rst, whole macro).
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -26,7 +29,7 @@ set num_threads=1
 let half = vdd/2
 let high = 0.9*vdd
 save v(en) v(clki) v(run) v(vddi)
-tran 5n 20u
+tran 5n 20u 0 2n
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_ring when v(clki)=$&high rise=1

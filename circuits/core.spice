@@ -18,7 +18,12 @@ XGN2 MID RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u             $ NAND on VDDA, uni
 XGP1 GATEI BIASOK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u      $ NAND on VDDA, unit size
 XGP2 GATEI RUN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u         $ NAND on VDDA, unit size
 XHI VDDI GATEI VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4     $ 20 um hv, carries the 4 uA running current
-XCI VDDI VSS cap_cmim w=40u l=40u                             $ 2.4 pF, holds VDDI through ring and pump edges
+* VDDI decoupling. With 2.4 pF the booster's plate edges pulled VDDI down by
+* 0.28 V; the ring's slow shaper node followed it back across the next
+* inverter's threshold and CLK chattered at about 50 MHz for 20 ns after each
+* edge at low VCT.
+XCI1 VDDI VSS cap_cmim w=100u l=100u                          $ 14.6 pF
+XCI2 VDDI VSS cap_cmim w=100u l=100u                          $ 14.6 pF, with XCI1 about 12 times the first 2.4 pF
 
 * HALT, high unless EN and RUN are both high
 XTN1 HALT ENI TMID VSS sg13_hv_nmos w=0.6u l=0.45u           $ hv NAND on VDD, valid while VDDA is off

@@ -98,24 +98,51 @@ Doubler
 Whole macro
 -----------
 
-- Open: every whole-macro transient stops with "Timestep too small" within a
-  few microseconds of EN rising, at the moment BIASOK, RUN and VDDI switch on,
-  or later as the ring starts. The block benches run, and the stop bench fails
-  in 3 of 30 mismatch samples at tt the same way. The trouble node that ngspice
-  names is the first node of the deck whatever is connected to it, so the
-  failure sits inside a device model. With ``set ngdebug`` ngspice shows the
-  Newton solution turning NaN in the first iteration of the failing step, and
-  the DC operating point with EN high from the start fails the same way.
-  Integration method, step limits down to 0.5 ns, tolerances, shunts, KLU, the
-  PSP leakage and impact-ionisation switches, and replacing the resistors,
-  capacitors or hv devices by others did not remove it. A DC sweep of every
-  device geometry of the design over -1.5 to 3.5 V gives no NaN. Backward Euler
-  (gear, maxord=1) runs through, at about 30 s per simulated microsecond.
-  Tracing the model calls showed the cause: the Newton iterates run away to
-  10^4 to 10^12 V within a few iterations, because nothing limits the step per
-  iteration for the PSP103 devices, and the model then takes the log of a
-  negative number. The first runaway sits on high-impedance nodes such as the
-  ring's diode-fed IRING node and the doubler's bootstrap nodes.
-  ``.option nodedamping=1`` lets the core's operating point converge but not the
-  whole macro's. Still open: the likely mends are a real DC path or a start
-  value on those nodes, or damping that reaches the whole macro.
+- Every whole-macro transient stopped with "Timestep too small" within a few
+  microseconds of EN rising. The trouble node that ngspice names is the first
+  node of the deck whatever is connected to it. Tracing the model calls (a
+  shim around the PSP103 OSDI evaluation that logs the largest node voltage of
+  each Newton iteration) showed the cause. At a clock edge, where a chain of
+  regenerative stages (flip-flops, the non-overlap latch, level shifters, the
+  stop comparator's latch, the power-on inverter) switches inside one time
+  step, the Newton iterates overshoot by volts, and with nothing limiting the
+  step per iteration for the PSP103 devices they run away to 10^4 to 10^7 V;
+  the model then returns NaN. ngspice starts the retry with a shorter step from
+  the last iterate, not from the last accepted point, so every retry is NaN
+  and the step shrinks to nothing.
+- The smallest case found: the synthesised wake_seq alone, clocked by a 1 MHz
+  source without breakpoints (a sine, or a tanh-shaped square), stops the same
+  way in most runs with the project's options and steps of up to 10 ns. With a
+  pulse source it runs, because the breakpoints at its corners shorten the step
+  at each edge. rshunt, gmin, pivrel and KLU did not make a failing case (0.7
+  MHz, 2 ns edges) run; cshunt and trap integration helped only some runs. With
+  ``.option trtol=0.3`` and steps of at most 2 ns, 9 of 9 runs (three edge
+  shapes at 0.7, 1.3 and 2.1 MHz) ran the 60 us; with trtol=1 and 1 or 0.5 ns,
+  18 of 18. Without trtol, 1 ns steps ran 3 of 9.
+- Fix: every bench that simulates the ring with logic behind it (ring, start,
+  linearity, clock05, accept) sets ``.option trtol=0.3`` and a largest step of
+  2 ns. The whole macro then runs, at about 9 s of one core per simulated
+  microsecond at VCT 0.3 V and up to about 25 s at fast or near VCT 1.0 V, where
+  the clock has more edges; the core with the clock generator at about 4 to
+  10 s. With trtol=1 and 2 ns the whole macro stopped again at 8 us (clock05,
+  fast). Open: the benches not yet moved to these settings (pump06, wake,
+  wakevdd, halt, collapse, collapse_high, restart, stress, lot) still stop; at
+  this speed their present lengths do not fit the CI budget, so they are to be
+  shortened as they move.
+- With the whole macro running, CLK showed up to four rising edges about 10 ns
+  apart at every cycle while VCT was below about 0.43 V. The booster's plate
+  edges pulled VDDI from 1.03 to 0.75 V; the ring's slow shaper node s1 is fed
+  from VDDI and fell back with it, so the next inverter switched back and
+  forth. A Schmitt trigger in that place was tried first, but its regeneration
+  made the whole-macro runs stop again within 4 us, so it was dropped. Fixed
+  with 29 pF of VDDI decoupling in place of 2.4 pF: VDDI then stays between
+  1.08 and 1.20 V at VCT 0.3 V and CLK has one edge a cycle (16 us run at tt).
+- Open: in the acceptance run at tt, CLK still gave three rising edges within
+  0.12 us at 7.4 us, as the doubler started and VCT dipped to 0.27 V. The
+  acceptance figure counts only cycles between 0.3 and 1.0 V, so it leaves
+  them out; the plot (doc/accept_tt.png) counts them below its axis.
+- The acceptance ramp was 300 us long; at the speed above that is over an hour,
+  against the 15 minutes allowed for one simulation. The source now holds 0.31 V
+  to 5 us, ramps to 1.25 V at 28 us and holds to 36 us; the 10 kohm and 1 nF source lags
+  by about 0.3 V, so the pin covers 0.3 to 1.0 V, and the measurement divides
+  each cycle's frequency by the pin voltage averaged over that cycle.

@@ -5,6 +5,7 @@ import os
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -16,7 +17,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of one accept run (holds accept.txt)")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--from-us", type=float, default=30.0)
+    parser.add_argument("--from-us", type=float, default=2.0)
     args = parser.parse_args(argv)
 
     time, clock, pin = read_wrdata(os.path.join(args.run, "accept.txt"), ["time", "v(clk)", "v(vct)"])
@@ -24,15 +25,21 @@ def main(argv=None):
     keep = starts >= args.from_us * 1e-6
     frequency, volts = frequency[keep] / 1e6, volts[keep]
 
+    # Cycles far off the curve (a double clock edge) are counted, not drawn.
+    ceiling = 2.0 * np.median(frequency) if len(frequency) else 1.0
+    shown = frequency <= ceiling
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
-    top.plot(volts, frequency, ".", markersize=2)
+    top.plot(volts[shown], frequency[shown], ".", markersize=3)
     top.set_ylabel("f (MHz)")
-    bottom.plot(volts, frequency / volts, ".", markersize=2)
+    bottom.plot(volts[shown], frequency[shown] / volts[shown], ".", markersize=3)
     bottom.set_ylabel("f / VCT (MHz/V)")
-    bottom.set_xlabel("VCT at the pin (V)")
+    if (~shown).any():
+        bottom.set_xlabel(f"VCT at the pin (V); {(~shown).sum()} cycles above {ceiling:.1f} MHz not drawn")
+    if shown.all():
+        bottom.set_xlabel("VCT at the pin (V)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    top.set_title(f"accept, {os.path.basename(os.path.normpath(args.run))}, schematic")
+    top.set_title(f"signoff sim accept --corner {os.path.basename(os.path.normpath(args.run))}, schematic")
     figure.tight_layout()
     figure.savefig(args.output, dpi=100)
     return 0
