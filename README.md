@@ -33,29 +33,29 @@ Applications" (Guilar, Amirtharajah, Hurst, Lewis, ISSCC 2009, paper 17.7, Figur
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet). Rows marked
-`signoff sim` come from `signoff sim signoff/wasvco.toml BENCH --corner C` on 2026-12-23,
-the others from the `signoff run signoff/wasvco.toml` of 2026-12-22; the CI run repeats all of
-them. The whole macro simulates only with the bench settings of doc/failures.rst (whole macro),
-and the benches not moved to them yet (pump06, wake, wakevdd, halt, collapse, collapse_high,
-restart, stress, lot) still stop with "Timestep too small", so their rows are open and listed
-in `signoff/pending`.
+`signoff run` come from the CI run of commit e5f2ed1 on 2026-12-23 (`.ci/run` on a clean clone,
+711 s of wall time), which gave the same figures as the single-bench runs
+(`signoff sim signoff/wasvco.toml BENCH --corner C`) made while designing. The whole macro
+simulates only with the bench settings of doc/failures.rst (whole macro), and the benches not
+moved to them yet (pump06, wake, wakevdd, halt, collapse, collapse_high, restart, stress, lot)
+still stop with "Timestep too small", so their rows are open and listed in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| accept_tracking | at most 8% | 3.12% (26 cycles, VCT 0.33 to 1.00 V) | | | `signoff sim`, bench accept |
-| f_vct05 | 0.5 to 1.6 MHz | 0.776 MHz | 0.683 MHz | 1.120 MHz | `signoff sim`, bench clock05 |
-| f_linearity | at most 8% | 0.55% | 6.02% | 0.84% | `signoff sim`, bench linearity (core and clock generator) |
-| ring_start | at most 10 us | 0.54 us | 4.17 us | 0.30 us | `signoff sim`, bench start (core) |
+| accept_tracking | at most 8% | 3.12% (26 cycles, VCT 0.33 to 1.00 V) | | | `signoff run`, bench accept |
+| f_vct05 | 0.5 to 1.6 MHz | 0.776 MHz | 0.683 MHz | 1.120 MHz | `signoff run`, bench clock05 |
+| f_linearity | at most 8% | 0.55% | 6.02% | 0.84% | `signoff run`, bench linearity (core and clock generator) |
+| ring_start | at most 10 us | 0.54 us | 4.17 us | 0.30 us | `signoff run`, bench start (core) |
 | vout_vct06, wake, power, lot_frequency | specification | open | open | open | benches not moved to the whole-macro settings yet |
 | idd_off, EN low | at most 100 nA | | | 0.33 nA | `signoff run`, bench off |
 | loop_margin | at least 45 deg | 53.6 deg | 56.6 deg | 49.9 deg | `signoff run` (fast), bench loop |
 | lot_stop, lot_restart (30 samples) | 0.200 V, 0.250 V | | 29 of 30 samples stop at 0.204 V or above and restart at 0.243 V or below, sample 26 stops with "Timestep too small" | | `signoff run`, bench stop |
-| vbst_slow (own) | at least 1.7 V | 2.29 V | 1.704 V | 2.52 V | bench clkgen |
-| ring_tracking (own, ring alone) | at most 8% | 0.44% | 5.00% | 0.43% | `signoff sim`, bench ring |
-| ring_start_block (own, ring alone) | at most 6 us | 4.01 us | 3.74 us | 3.96 us | `signoff sim`, bench ring |
-| doubler_vout (own, doubler alone, Vct 0.6 V) | at least 0.95 V | 1.017 V | 0.967 V | 1.048 V | bench doubler |
-| doubler_gate (own, doubler alone, Vct 0.6 V) | at most 3.3 V | 2.95 V | 2.56 V | 3.04 V | bench doubler |
-| doubler_back (own, doubler alone) | at most 0.1 nC | 0.021 nC | 0.013 nC | 0.064 nC | bench doubler_back |
+| vbst_slow (own) | at least 1.7 V | 2.29 V | 1.704 V | 2.52 V | `signoff run`, bench clkgen |
+| ring_tracking (own, ring alone) | at most 8% | 0.44% | 5.00% | 0.43% | `signoff run`, bench ring |
+| ring_start_block (own, ring alone) | at most 6 us | 4.01 us | 3.74 us | 3.96 us | `signoff run`, bench ring |
+| doubler_vout (own, doubler alone, Vct 0.6 V) | at least 0.95 V | 1.017 V | 0.967 V | 1.048 V | `signoff run`, bench doubler |
+| doubler_gate (own, doubler alone, Vct 0.6 V) | at most 3.3 V | 2.95 V | 2.56 V | 3.04 V | `signoff run`, bench doubler |
+| doubler_back (own, doubler alone) | at most 0.1 nC | 0.021 nC | 0.013 nC | 0.064 nC | `signoff run`, bench doubler_back |
 
 doc/accept_tt.png plots f and f/VCT against the pin voltage from the `signoff sim` accept run
 at tt of 2026-12-23 (made by `make accept-plot`). Two cycles at 0.27 V, as the doubler starts,
