@@ -33,10 +33,10 @@ def main(argv=None):
     top.set_ylabel("f (MHz)")
     bottom.plot(volts[shown], frequency[shown] / volts[shown], ".", markersize=3)
     bottom.set_ylabel("f / VCT (MHz/V)")
-    if (~shown).any():
-        bottom.set_xlabel(f"VCT at the pin (V); {(~shown).sum()} cycles above {ceiling:.1f} MHz not drawn")
     if shown.all():
         bottom.set_xlabel("VCT at the pin (V)")
+    else:
+        bottom.set_xlabel(f"VCT at the pin (V); {(~shown).sum()} cycles above {ceiling:.1f} MHz not drawn")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     top.set_title(f"signoff sim accept --corner {os.path.basename(os.path.normpath(args.run))}, schematic")
