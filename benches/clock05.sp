@@ -3,8 +3,8 @@ wasvco clock at VCT 0.5 V, doubler running
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). The frequency is taken over six cycles from 12 us; the doubler
-* runs from about 9 us at fast, 12 us at tt and 15 us at slow.
+* whole macro). The frequency is taken over four cycles from the second rising
+* CLK edge after the first doubler phase, so the doubler runs at every corner.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -28,14 +28,27 @@ CRDY rdy 0 100f
 .control
 set num_threads=1
 let half = vdd/2
-save v(clk) v(vct) v(vout)
-tran 10n 24u 0 2n
-meas tran tcycles trig v(clk) val=$&half rise=1 td=12u targ v(clk) val=$&half rise=7 td=12u
-meas tran vct_v avg v(vct) from=12u to=24u
-meas tran vout_v avg v(vout) from=12u to=24u
-let f_mhz = 6/tcycles/1e6
+save v(clk) v(vct) v(vout) v(xdut.ph1)
+
+* run length by supply: the clock is slowest at 0.9 V
+let tstop = 30e-6
+if vdd > 1.0
+  let tstop = 22e-6
+end
+if vdd > 1.25
+  let tstop = 18e-6
+end
+tran 10n $&tstop 0 2n
+meas tran t_phase when v(xdut.ph1)=$&half rise=1
+meas tran t_from when v(clk)=$&half rise=2 td=$&t_phase
+meas tran t_to when v(clk)=$&half rise=6 td=$&t_phase
+meas tran vct_v avg v(vct) from=$&t_from to=$&t_to
+meas tran vout_v avg v(vout) from=$&t_from to=$&t_to
+let f_mhz = 4/(t_to - t_from)/1e6
+let t_phase_us = t_phase*1e6
 print f_mhz
 print vct_v
 print vout_v
+print t_phase_us
 .endc
 .end

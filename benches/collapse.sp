@@ -1,16 +1,29 @@
-wasvco source collapse with VOUT charged to 1.1 V, VCT through a diode
+wasvco source collapse from VCT 0.6 V with VOUT stored at 1.1 V, VCT through a diode
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.param vstart=0.6 vstored=1.1
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). The source, behind the rectifier's Schottky diode, holds VCT near
+* 0.6 V until 18 us, after the first doubler phase at every corner, then fades to 0
+* by 20 us.
+.param vsource=0.76 vstored=1.1
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VSRC src 0 pwl(0 {vstart} 40u {vstart} 140u 0)
+VSRC src 0 pwl(0 {vsource} 18u {vsource} 20u 0)
 RSRC src srcd 1k
-XD srcd vct dpantenna l=10u w=10u
+XD srcd vct 0 schottky_nbl1 nx=10 ny=10
 CRES vct 0 1n
+* The node's other load on VCT (10 kohm) is switched in as the source fades, so the
+* 1 nF reservoir falls to the stop threshold within about 20 us and the run fits one
+* simulation; the macro alone drains it at a few mV/us. This load would also sink
+* charge pumped back by the doubler, so qback, taken at the macro's pin, is the
+* figure that catches it.
+RBLEED vct bleed 10k
+VBLEEDON bleedon 0 pwl(0 0 18u 0 18.1u 1)
+SBLEED bleed 0 bleedon 0 storeswitch
 VAM vct vctpin 0
-VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
+VEN enx 0 pwl(0 0 0.5u 0 0.51u {vdd})
 REN enx en 10k
 CEN en 0 20f
 VREFX refx 0 0.225
@@ -23,23 +36,36 @@ BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
 CLOAD vout 0 5p
 CCLK clk 0 100f
 CRDY rdy 0 100f
-.ic v(vout)={vstored}
+* The node's storage on VOUT: 10 nF, stored at 1.1 V by a bench switch that opens
+* before EN rises, because a transient operating point does not keep an .ic.
+CSTORE vout 0 10n
+VSTORE store 0 {vstored}
+VHOLD hold 0 pwl(0 1 0.3u 1 0.4u 0)
+SSTORE store vout hold 0 storeswitch
+.model storeswitch sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
 .control
 set num_threads=1
 let half = vdd/2
-save v(vct) v(vout) v(xdut.run) i(VAM)
-tran 20n 200u
+save v(vct) v(vout) v(xdut.run) v(xdut.ph1) i(VAM)
+tran 10n 50u 0 2n
 
 * charge returned through the VCT pin once the source fades
 let back = -i(VAM) * (i(VAM) lt 0)
-meas tran qback integ back from=40u to=200u
-meas tran run_v find v(xdut.run) at=200u
-meas tran vct_end_v find v(vct) at=200u
+meas tran qback integ back from=18u to=50u
+meas tran t_phase when v(xdut.ph1)=$&half rise=1
+meas tran vct_start_v find v(vct) at=18u
+meas tran vout_start_v find v(vout) at=18u
+meas tran run_v find v(xdut.run) at=50u
+meas tran vct_end_v find v(vct) at=50u
 let qback_nc = qback*1e9
 let run_fell = run_v lt half
+let t_phase_us = t_phase*1e6
 print qback_nc
 print run_fell
+print t_phase_us
+print vct_start_v
+print vout_start_v
 print vct_end_v
 .endc
 .end

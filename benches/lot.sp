@@ -1,6 +1,8 @@
 wasvco core frequency at VCT 0.5 V, one lot sample
 .include circuits/core.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 keeps Newton from running away at the ring's edges (doc/failures.rst, whole macro).
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -23,9 +25,11 @@ CLOAD clki 0 30f
 set num_threads=1
 let half = vdd/2
 save v(clk)
-tran 10n 40u
-meas tran tcycles trig v(clk) val=$&half rise=1 td=20u targ v(clk) val=$&half rise=11 td=20u
-let f_mhz = 10/tcycles/1e6
+* The ring starts 3 to 6 us after EN with one long cycle and one short one, so
+* the third and fourth cycles are timed. A sample 40% slow ends them near 21 us.
+tran 10n 21u
+meas tran tcycles trig v(clk) val=$&half rise=3 targ v(clk) val=$&half rise=5
+let f_mhz = 2/tcycles/1e6
 print f_mhz
 .endc
 .end

@@ -1,13 +1,17 @@
 wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). VOUT and the supply are taken over cycles 8 to 12 after the
+* first doubler phase, when VOUT has settled to within a few mV.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
 VSRC src 0 0.6
 RSRC src vct 1k
 CRES vct 0 1n
-VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
+VEN enx 0 pwl(0 0 0.5u 0 0.51u {vdd})
 REN enx en 10k
 CEN en 0 20f
 VREFX refx 0 0.225
@@ -23,20 +27,40 @@ CRDY rdy 0 100f
 
 .control
 set num_threads=1
-save v(vout) v(vct) i(VDD) i(VSRC)
-tran 10n 120u
-meas tran vout_v min v(vout) from=100u to=120u
-meas tran vout_mean_v avg v(vout) from=100u to=120u
-meas tran idd avg i(VDD) from=100u to=120u
-meas tran isrc avg i(VSRC) from=100u to=120u
-meas tran vct_v avg v(vct) from=100u to=120u
+let half = vdd/2
+save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
+
+* run length by supply: the clock is slowest at 0.9 V
+let tstop = 32e-6
+if vdd > 1.0
+  let tstop = 24e-6
+end
+if vdd > 1.25
+  let tstop = 18e-6
+end
+tran 10n $&tstop 0 2n
+meas tran t_phase when v(xdut.ph1)=$&half rise=1
+meas tran t_from when v(clk)=$&half rise=8 td=$&t_phase
+meas tran t_to when v(clk)=$&half rise=12 td=$&t_phase
+meas tran t_prior when v(clk)=$&half rise=4 td=$&t_phase
+meas tran vout_prior_v avg v(vout) from=$&t_prior to=$&t_from
+meas tran vout_v min v(vout) from=$&t_from to=$&t_to
+meas tran vout_mean_v avg v(vout) from=$&t_from to=$&t_to
+meas tran idd avg i(VDD) from=$&t_from to=$&t_to
+meas tran isrc avg i(VSRC) from=$&t_from to=$&t_to
+meas tran vct_v avg v(vct) from=$&t_from to=$&t_to
 let p_uw = -idd*vdd*1e6
 let iin_ua = -isrc*1e6
 let eff_pct = 100*vout_mean_v*2e-6/(vct_v*(-isrc))
+let f_mhz = 4/(t_to - t_from)/1e6
+let t_phase_us = t_phase*1e6
 print vout_v
 print vout_mean_v
+print vout_prior_v
 print p_uw
 print iin_ua
 print eff_pct
+print f_mhz
+print t_phase_us
 .endc
 .end

@@ -1,12 +1,17 @@
 wasvco restart from halt at VCT 0.3 V with VOUT stored at 0.7 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
+.option trtol=0.3
+* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). A bench switch stores 0.7 V on VOUT and opens before EN rises,
+* because a transient operating point does not keep an .ic. The source reaches
+* 0.45 V so that VCT, behind the Schottky diode of the rectifier, comes near 0.3 V.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VSRC src 0 pwl(0 0.1 20u 0.1 25u 0.3)
+VSRC src 0 pwl(0 0.1 4u 0.1 6u 0.45)
 RSRC src srcd 1k
-XD srcd vct dpantenna l=10u w=10u
+XD srcd vct 0 schottky_nbl1 nx=10 ny=10
 CRES vct 0 1n
 VAM vct vctpin 0
 VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -16,22 +21,33 @@ VREFX refx 0 0.225
 RREF refx vref 100k
 CREF vref 0 1p
 
-* MACRO AND LOADS
+* MACRO, VOUT STORED AND UNLOADED
 XDUT vctpin vref en vout clk rdy vdd 0 wasvco
 CLOAD vout 0 5p
 CCLK clk 0 100f
 CRDY rdy 0 100f
-.ic v(vout)=0.7
+VSTORE store 0 0.7
+VHOLD hold 0 pwl(0 1 0.5u 1 0.6u 0)
+SSTORE store vout hold 0 storeswitch
+.model storeswitch sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
 .control
 set num_threads=1
-save v(vct) v(vout) i(VAM)
-tran 20n 120u
+let half = vdd/2
+save v(vct) v(vout) v(xdut.ph1) v(xdut.run) i(VAM)
+tran 10n 56u 0 2n
 let back = -i(VAM) * (i(VAM) lt 0)
-meas tran qback integ back from=20u to=120u
-meas tran vout_v find v(vout) at=120u
+meas tran qback integ back from=6u to=56u
+meas tran t_phase when v(xdut.ph1)=$&half rise=1
+meas tran vout_start_v find v(vout) at=0.8u
+meas tran vout_v find v(vout) at=56u
+meas tran vct_end_v find v(vct) at=56u
 let qback_nc = qback*1e9
+let t_phase_us = t_phase*1e6
 print qback_nc
+print t_phase_us
+print vout_start_v
 print vout_v
+print vct_end_v
 .endc
 .end

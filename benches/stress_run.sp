@@ -1,13 +1,16 @@
 wasvco terminal voltages at VDD 1.32 V, EN rising at VCT 1.0 V into an empty VOUT, then EN falling
 .include circuits/wasvco.spice
-.option interp
+.option interp trtol=0.3
+* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). The unloaded VOUT is within a few mV of 2 VCT 8 us after the
+* first doubler phase.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 1.32
 VSRC src 0 1.0
 RSRC src vct 1k
 CRES vct 0 1n
-VEN enx 0 pwl(0 0 1u 0 1.01u 1.32 60u 1.32 60.01u 0)
+VEN enx 0 pwl(0 0 1u 0 1.01u 1.32 18u 1.32 18.01u 0)
 REN enx en 10k
 CEN en 0 20f
 VREFX refx 0 0.225
@@ -22,7 +25,7 @@ CRDY rdy 0 100f
 
 .control
 set num_threads=1
-tran 20n 160u
+tran 10n 22u 0 2n
 write stress.raw
 meas tran vout_peak_v max v(vout)
 meas tran vbst_peak_v max v(xdut.vbst)

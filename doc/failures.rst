@@ -146,3 +146,27 @@ Whole macro
   to 5 us, ramps to 1.25 V at 28 us and holds to 36 us; the 10 kohm and 1 nF source lags
   by about 0.3 V, so the pin covers 0.3 to 1.0 V, and the measurement divides
   each cycle's frequency by the pin voltage averaged over that cycle.
+- The .ic lines of the wake benches (flip-flops in their worst state, RDY high
+  and count 7) had no effect: the DC operating point of the whole macro fails,
+  ngspice falls back to a transient operating point, and that one does not
+  apply .ic. RDY read 0 at t = 0 in every wake run. A VOUT stored by .ic
+  (collapse, restart) can't be had the same way. Fix: a stored VOUT now comes from a bench
+  switch that holds it at its value and opens before EN rises (restart,
+  collapse, collapse_high). Open: the worst power-up state of the flip-flops
+  has no way in yet, so the wake rows hold for ngspice's one power-up state
+  (pending ``wake_worst_state``).
+- With EN high from t = 0 the transient operating point of the whole macro took
+  about 230 s of one core; with EN low it takes about 8 s. Every whole-macro
+  bench now raises EN after 0.5 to 1 us.
+- The rectifier diode of the restart and collapse benches, the kit's dpantenna,
+  stopped the transient operating point at slow ("trouble with
+  dparea-instance"). It is an antenna diode, characterised for the reverse
+  direction. The benches now use the kit's Schottky diode (schottky_nbl1,
+  nx = ny = 10), whose forward drop of about 0.15 V at a few uA and slow is
+  made up by the source: 0.45 V gives VCT 0.293 V in the restart run at slow.
+- clock05 at slow timed its four cycles from 12 us, before the first doubler
+  phase (VOUT read -0.02 V). It now times them from the second CLK edge after
+  the first phase, so the doubler runs at every corner.
+- linearity at slow found fewer than three CLK edges in its 4.5 us window at
+  VCT 0.4 V. The windows now last about 2.6 us divided by VCT in volts, three
+  periods of the slow clock.
