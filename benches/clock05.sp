@@ -30,13 +30,14 @@ set num_threads=1
 let half = vdd/2
 save v(clk) v(vct) v(vout) v(xdut.ph1)
 
-* run length by supply: the clock is slowest at 0.9 V
-let tstop = 30e-6
+* run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
+* clock periods after the last edge that it measures at its corner
+let tstop = 28.5e-6
 if vdd > 1.0
-  let tstop = 22e-6
+  let tstop = 20e-6
 end
 if vdd > 1.25
-  let tstop = 18e-6
+  let tstop = 14.5e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

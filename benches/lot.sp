@@ -26,7 +26,8 @@ set num_threads=1
 let half = vdd/2
 save v(clk)
 * The ring starts 3 to 6 us after EN with one long cycle and one short one, so
-* the third and fourth cycles are timed. A sample 40% slow ends them near 21 us.
+* the third and fourth cycles are timed. A sample 40% under the slow corner's
+* 0.686 MHz (2.43 us a cycle) gives its fifth edge before 17 us, inside the 21 us run.
 tran 10n 21u
 meas tran tcycles trig v(clk) val=$&half rise=3 targ v(clk) val=$&half rise=5
 let f_mhz = 2/tcycles/1e6

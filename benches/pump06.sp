@@ -4,7 +4,9 @@ wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VOUT and the supply are taken over cycles 8 to 12 after the
-* first doubler phase, when VOUT has settled to within a few mV.
+* first doubler phase. VOUT is still rising there (its mean over cycles 4 to 8
+* was 40 to 100 mV below that over 8 to 12 in the corner runs), so its minimum
+* reads low, on the safe side of the limit.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -30,13 +32,14 @@ set num_threads=1
 let half = vdd/2
 save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
 
-* run length by supply: the clock is slowest at 0.9 V
+* run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
+* clock periods after the last edge that it measures at its corner
 let tstop = 32e-6
 if vdd > 1.0
-  let tstop = 24e-6
+  let tstop = 21.5e-6
 end
 if vdd > 1.25
-  let tstop = 18e-6
+  let tstop = 16.5e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

@@ -3,8 +3,7 @@ wasvco wake-up at VCT 0.3 V
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT is taken over the sixth cycle after the first phase, when
-* the doubler has moved it most of the way to its level.
+* whole macro). VOUT is taken over the sixth cycle after the first phase.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -30,13 +29,14 @@ set num_threads=1
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(vout)
 
-* run length by supply: the clock is slowest at 0.9 V
+* run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
+* clock periods after the last edge that it measures at its corner
 let tstop = 42e-6
 if vdd > 1.0
-  let tstop = 30e-6
+  let tstop = 29e-6
 end
 if vdd > 1.25
-  let tstop = 26e-6
+  let tstop = 22.5e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_en when v(en)=$&half rise=1

@@ -1,9 +1,10 @@
 wasvco wake-up at VCT 0.3 V with VDD rising while EN is high
 .include circuits/wasvco.spice
 .csparam vsupply={vdd}
-.option trtol=0.3
-* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro).
+.option trtol=0.1
+* trtol and steps of at most 2 ns let the whole macro run (doc/failures.rst,
+* whole macro). With trtol 0.3 the slow run stopped with 'Timestep too small'
+* at 14.6 us, as VDD rose; with 0.1 it ran.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 pwl(0 0 2u 0 12u {vdd})

@@ -40,8 +40,9 @@ this project. A finding whose bench does not exist yet is on the pending list
        fading VCT, so VCT never falls below the stop threshold.
      - defeats the stop
      - S4 closes only while CT is above VOUT.
-     - ``collapse`` (whole macro, not running yet) and ``doubler_back`` (doubler
-       alone, returns 0.013 to 0.064 nC over the corners and lets VCT fall to 0)
+     - ``collapse`` (whole macro, VCT through the kit's Schottky diode): at fast
+       in CI, at tt and slow by ``make review`` (doc/review_runs.rst);
+       ``doubler_back`` (doubler alone, by ``make review``)
    * - R5
      - A cross-coupled max(VBST, VOUT) selector loses a threshold of gate drive
        at slow.
@@ -86,49 +87,52 @@ this project. A finding whose bench does not exist yet is on the pending list
      - wears the part out
      - Boost limited near 1.5 to 1.8 V, S4's gate held at 3.3 V, hv gate
        devices at least 0.6 um long.
-     - ``stress_run`` and ``stress_vdd`` are written but the whole macro does
-       not simulate yet. The doubler alone puts S4's gate at 3.86 V at fast and
-       4.05 V at ss, 0 C, 1.32 V, so the fault still holds (pending)
+     - ``stress_run`` and ``stress_vdd`` at every corner, by ``make review``
+       (doc/review_runs.rst). S4 still reaches 3.70 to 3.99 V across two
+       terminals, so the fault still holds (pending)
    * - R13
      - EN high with the source dark still draws about 1 uA from VDD.
      - defeats the halt
      - Two rails. VDDA keeps only the reference, the comparator and the clamp
        drivers. VDDI feeds the rest and is off while halted.
-     - ``halt`` at fast (row halt_idd), written, not running yet (pending)
+     - ``halt`` at fast (row halt_idd), in CI
    * - R14
      - EN rising removes the sequencer reset before its flip-flops have a supply,
        so RDY can come up high.
      - breaks the eight-cycle rule
      - BIASOK holds RUN low until the reference is valid, and a power-on delay
        on VDDI holds the sequencer reset until VDDI is valid.
-     - ``wake`` and ``wakevdd`` count ring cycles before the first phase (rows
-       wake_cycles, wakevdd_cycles) and start the flip-flops at RDY high,
-       count 7 by .ic. Written, not running yet (pending).
+     - ``wake`` (in CI) and ``wakevdd`` (by ``make review``) count ring cycles
+       before the first phase (rows wake_cycles, wakevdd_cycles). The
+       flip-flops start in ngspice's one power-up state: .ic does not reach a
+       transient operating point, so their worst state is not run yet (pending
+       ``wake_worst_state``).
    * - R15
      - At 0.9 V with VOUT near 2.0 V, both S4 comparator inputs are above every
        internal rail.
      - defeats R4's fix
      - The comparator runs from CT and VOUT themselves.
-     - ``collapse_high`` at slow (pending). ``doubler_back`` from VCT 1.0 V and
-       VOUT 2.0 V keeps S4 open at every corner
+     - ``collapse_high`` at slow, by ``make review`` (doc/review_runs.rst).
+       ``doubler_back`` from VCT 1.0 V and VOUT 2.0 V at every corner
    * - R16
      - A comparator fed from CT and VOUT cannot decide on a stored VOUT of 0.7 V
        at slow and lets S4 close.
      - undoes R4's fix
      - Decides over 0 to 2.0 V, keeps S4 open where it cannot decide unless
        VOUT is below 0.3 V.
-     - ``restart`` at slow
+     - ``restart`` at slow, by ``make review`` (doc/review_runs.rst)
    * - R17
      - EN falling leaves VBST charged over a collapsed VDDI, across an LV device.
      - breaks the 1.65 V LV limit
      - An hv NMOS discharges VBST while HALT is high.
      - ``clkgen`` prints the discharge time (0.94 us at tt, 1.66 us at slow).
-       ``stress_vdd`` is written, not running yet
+       ``stress_vdd`` at every corner, by ``make review``
    * - R18
      - S4's gate limit checked only at fast misses the slow, cold, 1.32 V case.
      - breaks the hv gate limit
      - Stress rows at every corner at VDD 1.32 V.
-     - ``stress_run`` and ``stress_vdd`` at every corner at 1.32 V (pending)
+     - ``stress_run`` and ``stress_vdd`` at every corner at 1.32 V, by
+       ``make review`` (pending while S4's gate passes 3.3 V)
    * - R19
      - At the slow crossing VOUT and the wake have no margin.
      - misses vout_vct06 at a crossing

@@ -88,7 +88,10 @@ Doubler
   device and S4's start delayed 10 to 30 ns after PH2.
 - Open: S4's gate reaches 3.86 V at fast and 4.05 V at ss, 0 C, 1.32 V with VCT
   1.0 V and VOUT unloaded. The two-diode clamp from gate to bottom plate cannot
-  absorb the bootstrap charge. The 3.3 V hv limit is broken.
+  absorb the bootstrap charge. The 3.3 V hv limit is broken. In the whole
+  macro (stress_run, VDD 1.32 V, doc/review_runs.rst) the worst hv device, S4
+  or the hold clamp on its gate, sees 3.75 V at tt, 3.99 V at slow and 3.70 V
+  at fast.
 - Open: each bootstrap capacitor loses its whole charge at every turn-off,
   because the gate driver is still on when the gate is pulled down. The VBST
   current is 1.8 uA at tt.
@@ -170,3 +173,14 @@ Whole macro
 - linearity at slow found fewer than three CLK edges in its 4.5 us window at
   VCT 0.4 V. The windows now last about 2.6 us divided by VCT in volts, three
   periods of the slow clock.
+- wakevdd at slow stopped with "Timestep too small" at 14.6 us, while VDD rose
+  with EN high, under trtol 0.3 and 2 ns steps. Three variants of the same deck
+  at slow each ran to the end with the same figures (24.59 us, 9 cycles):
+  trtol 0.1 (227 s), steps of at most 1 ns (290 s), trtol 1 with 1 ns
+  (261 s). The bench now uses trtol 0.1.
+- The collapse benches waited for the macro alone to drain the 1 nF reservoir,
+  at about 5 mV/us in an earlier run, so the fade from 0.6 V to the stop
+  threshold needed some 80 to 100 us of simulation, over the 15 minutes allowed
+  for one run. A 10 kohm load on VCT, the node's other
+  load, is now switched in as the source fades; it would also sink charge
+  pumped back by the doubler, so the charge is taken at the macro's pin.
