@@ -37,20 +37,15 @@ accept-plot: all
 	signoff sim signoff/wasvco.toml accept --corner tt
 	$(PYTHON) -m wasvco.plot_accept build/signoff/wasvco.sim.accept/spec/accept/tt doc/accept_tt.png
 
-# Benches too long for CI, each at every corner that its rows name, and collapse at the
-# corners that CI leaves out (doc/review_runs.rst).
+# Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := wakevdd restart collapse_high stress_run stress_vdd ring doubler doubler_back
+REVIEW := wakevdd restart collapse collapse_high stress_run stress_vdd ring doubler doubler_back
 
 review: all
 	mkdir -p build/review
 	status=0; for bench in $(REVIEW); do \
 	  signoff sim benches/review.toml $$bench > build/review/$$bench.log 2>&1 || status=1; \
 	  tail -n 20 build/review/$$bench.log; \
-	done; \
-	for corner in tt slow; do \
-	  signoff sim benches/review.toml collapse --corner $$corner > build/review/collapse_$$corner.log 2>&1 || status=1; \
-	  tail -n 20 build/review/collapse_$$corner.log; \
 	done; exit $$status
 
 clean:

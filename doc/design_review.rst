@@ -40,9 +40,9 @@ this project. A finding whose bench does not exist yet is on the pending list
        fading VCT, so VCT never falls below the stop threshold.
      - defeats the stop
      - S4 closes only while CT is above VOUT.
-     - ``collapse`` (whole macro, VCT through the kit's Schottky diode): at fast
-       in CI, at tt and slow by ``make review`` (doc/review_runs.rst);
-       ``doubler_back`` (doubler alone, by ``make review``)
+     - ``collapse`` (whole macro, VCT through the kit's Schottky diode) at
+       every corner, by ``make review`` (doc/review_runs.rst); ``doubler_back``
+       (doubler alone, by ``make review``)
    * - R5
      - A cross-coupled max(VBST, VOUT) selector loses a threshold of gate drive
        at slow.

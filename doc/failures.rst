@@ -183,4 +183,8 @@ Whole macro
   threshold needed some 80 to 100 us of simulation, over the 15 minutes allowed
   for one run. A 10 kohm load on VCT, the node's other
   load, is now switched in as the source fades; it would also sink charge
-  pumped back by the doubler, so the charge is taken at the macro's pin.
+  pumped back by the doubler, so the charge is taken at the macro's pin. The
+  run ends once RUN has fallen. Before that, collapse at fast timed out at
+  15 minutes in a CI run, with eight runs sharing the cores; after it, it took
+  629 s with four runs sharing them, too close to the limit for CI, so it runs
+  by ``make review`` (doc/review_runs.rst).

@@ -2,18 +2,19 @@ Review runs outside CI
 ======================
 
 CI has a budget of 120 core-minutes, and the benches of the locked rows with
-clkgen, halt and collapse at fast take most of it. The benches below answer
-findings of the design review (doc/design_review.rst) or check one block alone,
-and are run by ``make review``: each through ``signoff sim benches/review.toml
-BENCH`` at every corner that its rows name, and collapse also at tt and slow.
-Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so it
-lists them in ``signoff/pending`` with the figures below, met or not.
+clkgen and halt take most of it. The benches below answer findings of the
+design review (doc/design_review.rst) or check one block alone, and are run by
+``make review``: each through ``signoff sim benches/review.toml BENCH`` at every
+corner that its rows name. Their rows stay in ``signoff/wasvco.toml``; CI does
+not run their benches, so it lists them in ``signoff/pending`` with the figures
+below, met or not.
 
-The figures below come from the schematic, in the runs of 2026-12-23 made with
-the decks of commit f10b746, one ``signoff sim benches/review.toml BENCH`` call
-for each bench (collapse at tt and slow from ``signoff sim signoff/wasvco.toml
-collapse``, the same deck). Time is the wall time of each corner's run while
-eight to ten runs shared the machine's eight cores, so about one core's time.
+The figures below come from the schematic, in runs of 2026-12-23, one
+``signoff sim`` call for each bench, with the decks of commit f10b746; collapse
+and collapse_high with the decks of the commit that adds this sentence, which
+end the run once RUN has fallen. Time is the wall time of each corner's run
+while four to ten runs shared the machine's eight cores, so about one core's
+time or more.
 
 .. list-table::
    :header-rows: 1
@@ -38,17 +39,17 @@ eight to ten runs shared the machine's eight cores, so about one core's time.
      - 378
    * - collapse
      - R4
-     - 0.0087 / 0.0094 / 0.0147 nC pushed back (fast from the same deck, in
-       CI); RUN fell at every corner; VCT 0.601 / 0.577 / 0.643 V before the
-       fade
+     - 0.0089 / 0.0094 / 0.0152 nC pushed back; RUN fell at every corner, the
+       run ending at 25.9 / 32.2 / 23.2 us; VCT 0.605 / 0.577 / 0.679 V before
+       the fade
      - collapse_back, collapse_run: met
-     - 532 / 348 / 700
+     - 427 / 481 / 629
    * - collapse_high
      - R15
-     - slow only: 0.0180 nC pushed back; RUN fell; VCT 0.973 V and VOUT
-       1.996 V before the fade
+     - slow only: 0.0180 nC pushed back; RUN fell, the run ending at 37.5 us;
+       VCT 0.973 V and VOUT 1.996 V before the fade
      - collapse_high_back, collapse_high_run: met
-     - 566
+     - 744
    * - stress_run
      - R12, R18
      - worst hv device 3.75 / 3.99 / 3.70 V (S4's gate hold clamp at tt, S4
@@ -78,4 +79,8 @@ eight to ten runs shared the machine's eight cores, so about one core's time.
      - under 80 each
 
 stress_vdd at fast did not finish within the 15 minutes that a run may take,
-while ten runs shared the eight cores; it is run again alone below.
+twice: with ten runs and then with five sharing the eight cores. A copy of its
+deck cut at 20 us, before VDD has fallen far, took 939 s with six runs sharing
+the cores. The whole macro took 30 to 47 s per simulated us at fast with VCT
+1.0 V in these runs (stress_run: 651 s for 22 us), so the 32 us of this deck do
+not fit; its rows at fast are not measured.
