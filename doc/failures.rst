@@ -128,10 +128,10 @@ Whole macro
   microsecond at VCT 0.3 V and up to about 25 s at fast or near VCT 1.0 V, where
   the clock has more edges; the core with the clock generator at about 4 to
   10 s. With trtol=1 and 2 ns the whole macro stopped again at 8 us (clock05,
-  fast). Open: the benches not yet moved to these settings (pump06, wake,
-  wakevdd, halt, collapse, collapse_high, restart, stress, lot) still stop; at
-  this speed their present lengths do not fit the CI budget, so they are to be
-  shortened as they move.
+  fast). Every whole-macro bench now runs with these settings (wakevdd with
+  trtol 0.1, below), shortened to fit one simulation's 15 minutes; those that
+  together do not fit the CI budget run by ``make review``
+  (doc/review_runs.rst).
 - With the whole macro running, CLK showed up to four rising edges about 10 ns
   apart at every cycle while VCT was below about 0.43 V. The booster's plate
   edges pulled VDDI from 1.03 to 0.75 V; the ring's slow shaper node s1 is fed
@@ -188,3 +188,9 @@ Whole macro
   15 minutes in a CI run, with eight runs sharing the cores; after it, it took
   629 s with four runs sharing them, too close to the limit for CI, so it runs
   by ``make review`` (doc/review_runs.rst).
+- The stop bench at slow lost sample 26 of 30 to "Timestep too small" at
+  1.39 us, and the lot bench stopped at 10.7 us in sample 1. The lot now runs
+  with trtol 0.3 (all 30 samples ran). The stop bench keeps VDDI, and so the
+  ring, off through its slow ramps, and still lost 5 of 30 samples with trtol
+  0.3 (sample 10 at 779 us, as RUN rose again on the rising ramp); with trtol
+  0.1 all 30 run, in about 4 s each.
