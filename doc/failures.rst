@@ -192,5 +192,6 @@ Whole macro
   1.39 us, and the lot bench stopped at 10.7 us in sample 1. The lot now runs
   with trtol 0.3 (all 30 samples ran). The stop bench keeps VDDI, and so the
   ring, off through its slow ramps, and still lost 5 of 30 samples with trtol
-  0.3 (sample 10 at 779 us, as RUN rose again on the rising ramp); with trtol
+  0.3 (sample 10 at 779 us, with VCT near 0.238 V on the rising ramp, about
+  where RUN rises again); with trtol
   0.1 all 30 run, in about 4 s each.
