@@ -1,7 +1,6 @@
 wasvco source collapse from VCT 0.6 V with VOUT stored at 1.1 V, VCT through a diode
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.csparam tfade={vdd > 1.25 ? 9u : (vdd > 1.0 ? 12u : 18u)}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The source, behind the rectifier's Schottky diode, holds VCT near
@@ -10,6 +9,7 @@ wasvco source collapse from VCT 0.6 V with VOUT stored at 1.1 V, VCT through a d
 * fades to 0 within 2 us. The run ends once RUN has fallen, or at 50 us.
 .param vsource=0.76 vstored=1.1
 .param tfade={vdd > 1.25 ? 9u : (vdd > 1.0 ? 12u : 18u)}
+.csparam tfade={tfade}
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
