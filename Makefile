@@ -4,7 +4,7 @@ CELLS    := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all sequencer check signoff test accept-plot review clean
+.PHONY: all sequencer check signoff test accept-plot review crossings clean
 
 all: sequencer
 
@@ -39,7 +39,7 @@ accept-plot: all
 
 # Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := wakevdd restart collapse collapse_high stress_run stress_vdd ring doubler doubler_back
+REVIEW := wakevdd restart collapse stress_run stress_vdd ring doubler doubler_back
 
 review: all
 	mkdir -p build/review
@@ -47,6 +47,31 @@ review: all
 	  signoff sim benches/review.toml $$bench > build/review/$$bench.log 2>&1 || status=1; \
 	  tail -n 20 build/review/$$bench.log; \
 	done; exit $$status
+
+# clock05, pump06 and wake at the crossings of benches/crossings.toml, one corner a target,
+# so that make -j2 crossings runs two corners at once (doc/review_runs.rst)
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+
+build/crossings/%.log: all
+	mkdir -p build/crossings
+	status=0; signoff sim benches/crossings.toml clock05 pump06 wake --corner $* -j 3 \
+	  --out build/crossings/$* > $@.part 2>&1 || status=1; \
+	mv $@.part $@; tail -n 30 $@; exit $$status
+
+# CORE LAYOUT
+# Magic draws the core, and a KLayout step then adds the resistor layers and the
+# thick-oxide fill that Magic leaves out of its GDS.
+.PHONY: layout layout-plot
+
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/core.magic.log
+	$${PYTHON_EXE:-python3} layout/fix_layers.py build/core.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-python3} layout/plot.py build/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -30,9 +30,9 @@ CRDY rdy 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vct) v(vout)
+save v(clk) v(vct) v(vout) v(xdut.ph1)
 tran 10n 36u 0 2n
-wrdata accept.txt v(clk) v(vct)
+wrdata accept.txt v(clk) v(vct) v(xdut.ph1)
 meas tran vout_end_v avg v(vout) from=34u to=36u
 print vout_end_v
 .endc

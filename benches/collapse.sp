@@ -1,10 +1,11 @@
-wasvco source collapse from VCT 0.6 V with VOUT stored at 1.1 V, VCT through a diode
+wasvco source collapse with VOUT stored, VCT through a diode
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The source, behind the rectifier's Schottky diode, holds VCT near
-* 0.6 V until tfade, a few cycles after the first doubler phase at each supply
+* 0.6 V (vsource 0.76 V, VOUT stored at 1.1 V) or 1.0 V (vsource 1.16 V, VOUT at
+* 2.0 V) until tfade, a few cycles after the first doubler phase at each supply
 * (first phases at VCT 0.6 V: 4.8, 7.3 and 16.1 us at fast, tt and slow), then
 * fades to 0 within 2 us. The run ends once RUN has fallen, or at 50 us.
 .param vsource=0.76 vstored=1.1
@@ -17,14 +18,19 @@ VSRC src 0 pwl(0 {vsource} {tfade} {vsource} {tfade+2u} 0)
 RSRC src srcd 1k
 XD srcd vct 0 schottky_nbl1 nx=10 ny=10
 CRES vct 0 1n
-* The node's other load on VCT (10 kohm) is switched in as the source fades, so the
-* 1 nF reservoir falls to the stop threshold within about 20 us and the run fits one
-* simulation; the macro alone drains it at a few mV/us. This load would also sink
-* charge pumped back by the doubler, so qback, taken at the macro's pin, is the
-* figure that catches it.
-RBLEED vct bleed 10k
+* The node's other load on VCT is switched in as the source fades: 3.3 kohm down
+* to 0.3 V, then 47 kohm, about 5 uA near the stop. With the macro's own draw of
+* about 0.3 uA alone, the 1 nF reservoir would need some 300 us to fall from 0.3 V
+* to the stop, far over one simulation. An S4 that closes with CT below VOUT
+* returns 7 to 18 uA, more than the 47 kohm sinks, and holds VCT above the stop.
+* Charge pumped back is taken at the macro's pin (qback).
+RFAST vct fast 3.3k
+SFAST fast fastcut bleedon 0 storeswitch
+SCUT fastcut 0 vct 0 cutswitch
+RSLOW vct slow 47k
+SSLOW slow 0 bleedon 0 storeswitch
 VBLEEDON bleedon 0 pwl(0 0 {tfade} 0 {tfade+0.1u} 1)
-SBLEED bleed 0 bleedon 0 storeswitch
+.model cutswitch sw vt=0.3 vh=0.005 ron=100 roff=1e13
 VAM vct vctpin 0
 VEN enx 0 pwl(0 0 0.5u 0 0.51u {vdd})
 REN enx en 10k
@@ -39,7 +45,7 @@ BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
 CLOAD vout 0 5p
 CCLK clk 0 100f
 CRDY rdy 0 100f
-* The node's storage on VOUT: 10 nF, stored at 1.1 V by a bench switch that opens
+* The node's storage on VOUT: 10 nF, stored at vstored by a bench switch that opens
 * before EN rises, because a transient operating point does not keep an .ic.
 CSTORE vout 0 10n
 VSTORE store 0 {vstored}

@@ -1,5 +1,6 @@
 wasvco core frequency at VCT 0.5 V, one lot sample
 .include circuits/core.spice
+.include circuits/rails.spice
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 keeps Newton from running away at the ring's edges (doc/failures.rst, whole macro).
@@ -17,7 +18,8 @@ RREF refx vref 100k
 CREF vref 0 1p
 
 * CORE
-XCORE vct vref en clk clki run halt eni vdda vddi vdd 0 core
+XCORE vct vref en clk clki run halt eni enb vdda vddi vdd 0 core
+XRAIL enb halt vdda vddi vddp vdd 0 rails
 CCLK clk 0 100f
 CLOAD clki 0 30f
 

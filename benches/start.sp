@@ -1,5 +1,6 @@
 wasvco ring start-up after EN at VCT 0.3 V
 .include circuits/core.spice
+.include circuits/rails.spice
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
@@ -18,8 +19,9 @@ RREF refx vref 100k
 CREF vref 0 1p
 
 * CORE WITH THE CLOCK GENERATOR AS LOAD
-XCORE vct vref en clk clki run halt eni vdda vddi vdd 0 core
-XCLK clki 0 halt vbst ph1 ph2 ph1h ph2h vddi 0 clkgen
+XCORE vct vref en clk clki run halt eni enb vdda vddi vdd 0 core
+XRAIL enb halt vdda vddi vddp vdd 0 rails
+XCLK clki 0 halt vbst ph1 ph2 ph1h ph2h vddp 0 clkgen
 CCLK clk 0 100f
 CP1 ph1h 0 200f
 CP2 ph2h 0 200f

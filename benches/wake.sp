@@ -3,7 +3,8 @@ wasvco wake-up at VCT 0.3 V
 .csparam vdd={vdd}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT is taken over the sixth cycle after the first phase.
+* whole macro). VOUT is taken over the sixth cycle after the first phase. Ring
+* cycles are counted by the post script, qualified cycles only.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -17,6 +18,22 @@ VREFX refx 0 0.225
 RREF refx vref 100k
 CREF vref 0 1p
 
+* WORST POWER-UP STATE OF THE SEQUENCER
+* With worst = 1 the run starts from these initial conditions (tran with uic,
+* since the whole macro's operating point fails and its transient fallback
+* ignores .ic). Each flip-flop's storage nodes lean 0.15 V towards RDY high and
+* count 7; with VDDI off that lean leaks away only slowly, so it steers the
+* latches as VDDI rises. The EN buffer and the clamps start where EN low holds
+* them.
+.param worst=0
+.csparam worst={worst}
+.param lean={0.15*worst}
+.ic v(xdut.xseq.xff_rdy.net5)={lean} v(xdut.xseq.xff_rdy.net4)={lean} v(xdut.rdyi)={lean}
+.ic v(xdut.xseq.xff_count_0.net5)={lean} v(xdut.xseq.xff_count_0.net4)={lean} v(xdut.xseq.count_0)={lean}
+.ic v(xdut.xseq.xff_count_1.net5)={lean} v(xdut.xseq.xff_count_1.net4)={lean} v(xdut.xseq.count_1)={lean}
+.ic v(xdut.xseq.xff_count_2.net5)={lean} v(xdut.xseq.xff_count_2.net4)={lean} v(xdut.xseq.count_2)={lean}
+.ic v(xdut.enb)={vdd} v(xdut.halt)={vdd} v(xdut.hold)={vdd}
+
 * MACRO AND LOADS
 XDUT vct vref en vout clk rdy vdd 0 wasvco
 BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
@@ -26,42 +43,41 @@ CRDY rdy 0 100f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let half = vdd/2
-save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(vout)
+save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
 
 * run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
 * clock periods after the last edge that it measures at its corner
-let tstop = 42e-6
+let tstop = 45e-6
 if vdd > 1.0
-  let tstop = 29e-6
+  let tstop = 31.5e-6
 end
 if vdd > 1.25
-  let tstop = 22.5e-6
+  let tstop = 24.5e-6
 end
-tran 10n $&tstop 0 2n
+if worst > 0
+  tran 10n $&tstop 0 2n uic
+else
+  tran 10n $&tstop 0 2n
+end
+wrdata wake.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
+meas tran t_release when v(xdut.seqen)=$&half rise=1
 let t_us = (t_phase - t_en)*1e6
 
-* ring cycles ahead of the first phase
-let cycles = 0
-let edge = 1
-while edge < 40
-  meas tran t_edge when v(xdut.clki)=$&half rise=$&edge
-  if t_edge >= t_phase
-    break
-  end
-  let cycles = edge
-  let edge = edge + 1
-end
+* the ring's rail from the sequencer's release to the end
+meas tran vddi_max max v(xdut.vddi) from=$&t_release to=$&tstop
+meas tran vddi_min min v(xdut.vddi) from=$&t_release to=$&tstop
+let vddi_pp_mv = (vddi_max - vddi_min)*1e3
+
 meas tran t_from when v(xdut.clki)=$&half rise=5 td=$&t_phase
 meas tran t_to when v(xdut.clki)=$&half rise=6 td=$&t_phase
 meas tran vout_v avg v(vout) from=$&t_from to=$&t_to
-meas tran rdy_initial find v(xdut.rdyi) at=0
-let rdy_start = rdy_initial/vdd
 print t_us
-print cycles
+print vddi_pp_mv
 print vout_v
-print rdy_start
 .endc
 .end

@@ -4,7 +4,8 @@ wasvco wake-up at VCT 0.3 V with VDD rising while EN is high
 .option trtol=0.1
 * trtol and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). With trtol 0.3 the slow run stopped with 'Timestep too small'
-* at 14.6 us, as VDD rose; with 0.1 it ran.
+* at 14.6 us, as VDD rose; with 0.1 it ran. Ring cycles are counted by the post
+* script, qualified cycles only.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 pwl(0 0 2u 0 12u {vdd})
@@ -27,30 +28,17 @@ CRDY rdy 0 100f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * v(vdd) is saved, so the supply's value goes by the name vsupply
 let half = vsupply/2
-save v(xdut.rdyi) v(vdd) v(en) v(xdut.ph1) v(xdut.clki)
-tran 10n 40u 0 2n
+save v(xdut.rdyi) v(vdd) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen)
+tran 10n 48u 0 2n
+wrdata wakevdd.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 let high = 0.9*vsupply
 meas tran t_en when v(vdd)=$&high rise=1
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
 let t_us = (t_phase - t_en)*1e6
-
-* ring cycles ahead of the first phase
-let cycles = 0
-let edge = 1
-while edge < 40
-  meas tran t_edge when v(xdut.clki)=$&half rise=$&edge
-  if t_edge >= t_phase
-    break
-  end
-  let cycles = edge
-  let edge = edge + 1
-end
-meas tran rdy_initial find v(xdut.rdyi) at=0
-let rdy_start = rdy_initial/vsupply
 print t_us
-print cycles
-print rdy_start
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt doubler VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDI VSS
+.subckt doubler VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS
 
 * FLYING AND OUTPUT CAPACITORS
 XCF CT CB cap_cmim w=115u l=116u                       $ 20 pF, sets the charge moved per cycle
@@ -57,13 +57,13 @@ XO PULL EB VSS VSS sg13_hv_nmos w=4u l=0.6u            $ lets S4 close while VOU
 
 * EMPTY DETECTOR
 XV EB VOUT VSS VSS sg13_hv_nmos w=4u l=1u              $ trips near 0.35 V against the pull-up
-XU EB VBP VDDI VDDI sg13_lv_pmos w=1u l=4u             $ pull-up of a quarter of the reference
+XU EB VBP VDDP VDDP sg13_lv_pmos w=1u l=4u             $ pull-up of a quarter of the reference
 
 * BIAS
-XR VDDI VBN VSS rhigh w=0.5u l=100u b=33               $ 10 Mohm, 25 to 85 nA over the corners
+XR VDDP VBN VSS rhigh w=0.5u l=100u b=33               $ 10 Mohm, 25 to 85 nA over the corners
 XKN VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u             $ reference diode
 XKP VBP VBN VSS VSS sg13_hv_nmos w=1u l=4u             $ half the reference into the PMOS diode
-XPP VBP VBP VDDI VDDI sg13_lv_pmos w=2u l=4u           $ PMOS diode for the pull-up
+XPP VBP VBP VDDP VDDP sg13_lv_pmos w=2u l=4u           $ PMOS diode for the pull-up
 
 .ends doubler
 

@@ -1,12 +1,23 @@
 * WASVCO MACRO: CORE, CLOCK GENERATOR, DOUBLER AND WAKE-UP SEQUENCER
 .include circuits/core.spice
+.include circuits/rails.spice
 .include build/wake_seq.spice
 
 .subckt wasvco_ctl RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS
 
 * sequencer reset until VDDI is valid
-XRP POR VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u               $ about 40 nA, so POR crosses VDDI/2 about 1 us after VDDI
-XRC POR VSS cap_cmim w=7u l=7u                                $ 75 fF sets the delay
+* A single 0.15/8 um pull-up released the reset 0.1 us after VDDI, before the
+* ring's first ragged cycle (a 41 ns low at 0.9 us); eight in series and 216 fF
+* hold it for about 2 us at tt.
+XRS1 POR VSS RS1 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack of eight, about 60 nA at tt
+XRS2 RS1 VSS RS2 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS3 RS2 VSS RS3 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS4 RS3 VSS RS4 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS5 RS4 VSS RS5 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS6 RS5 VSS RS6 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS7 RS6 VSS RS7 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
+XRS8 RS7 VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u             $ stack
+XRC POR VSS cap_cmim w=12u l=12u                              $ 216 fF sets the delay
 XRN POR HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ empties POR while halted
 XRN1 PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.5u              $ long, so PORB switches late on the slow ramp
 XRP1 PORB POR VDDI VDDI sg13_lv_pmos w=0.3u l=0.13u          $ unit
@@ -31,11 +42,12 @@ XOO RDY HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ pin low while VDD
 .ends wasvco_ctl
 
 .subckt wasvco VCT VREF EN VOUT CLK RDY VDD VSS
-XCORE VCT VREF EN CLK CLKI RUN HALT ENI VDDA VDDI VDD VSS core
+XCORE VCT VREF EN CLK CLKI RUN HALT ENI ENB VDDA VDDI VDD VSS core
+XRAIL ENB HALT VDDA VDDI VDDP VDD VSS rails
 XSEQ CLKI SEQEN RUN RDYI VDDI VSS wake_seq
 XCTL RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS wasvco_ctl
-XCLK CLKI RDYI HALT VBST PH1 PH2 PH1H PH2H VDDI VSS clkgen
-XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDI VSS doubler
+XCLK CLKI RDYI HALT VBST PH1 PH2 PH1H PH2H VDDP VSS clkgen
+XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS doubler
 
 * wire loads
 XWP1 PH1H VSS cparasitic c=20f                                $ phases across to the doubler

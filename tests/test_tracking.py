@@ -66,3 +66,35 @@ def test_main_per_cycle_on_a_proportional_ramp(tmp_path, capsys):
 def test_main_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         main([str(tmp_path / "none.txt")])
+
+
+def write_with_phase(path, time, clock, control, phase):
+    with open(path, "w") as handle:
+        handle.write(" time v(clk) v(vct) v(ph1)\n")
+        for row in zip(time, clock, control, phase):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("runt_at, expected", [(None, 0), (90e-6, 1), (10e-6, 0)])
+def test_main_counts_runts_after_the_phase(tmp_path, capsys, runt_at, expected):
+    levels = np.linspace(0.3, 1.0, 8)
+    time, clock, control = stepped_clock(levels, 20e-6, 1.6e6)
+    if runt_at is not None:
+        index = np.searchsorted(time, runt_at)
+        # a 20 ns pulse inside a low time, or at the cycle's start where it merges
+        low = np.nonzero(clock[index:] == 0.0)[0][0] + index + 10
+        clock[low:low + 20] = 1.2
+    phase = np.where(time > 20e-6, 1.2, 0.0)
+    write_with_phase(tmp_path / "ramp.txt", time, clock, control, phase)
+    main([str(tmp_path / "ramp.txt"), "--phase", "v(ph1)"])
+    out = capsys.readouterr().out
+    assert int(out.split("runts = ")[1].split()[0]) >= expected
+    if expected == 0:
+        assert "runts = 0" in out
+
+
+def test_main_phase_column_missing_fails(tmp_path):
+    levels = np.linspace(0.3, 1.0, 8)
+    write(tmp_path / "ramp.txt", *stepped_clock(levels, 20e-6, 1.6e6))
+    with pytest.raises(ValueError):
+        main([str(tmp_path / "ramp.txt"), "--phase", "v(ph1)"])

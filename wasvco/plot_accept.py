@@ -25,18 +25,21 @@ def main(argv=None):
     keep = starts >= args.from_us * 1e-6
     frequency, volts = frequency[keep] / 1e6, volts[keep]
 
-    # Cycles far off the curve (a double clock edge) are counted, not drawn.
+    # every cycle is drawn; those far off the curve (a runt or a double edge) in red
     ceiling = 2.0 * np.median(frequency) if len(frequency) else 1.0
-    shown = frequency <= ceiling
+    odd = frequency > ceiling
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
-    top.plot(volts[shown], frequency[shown], ".", markersize=3)
+    for axis, values in ((top, frequency), (bottom, frequency / volts)):
+        axis.plot(volts[~odd], values[~odd], ".", markersize=3)
+        axis.plot(volts[odd], values[odd], "x", color="tab:red", markersize=5)
+        if odd.any():
+            axis.set_yscale("log")
     top.set_ylabel("f (MHz)")
-    bottom.plot(volts[shown], frequency[shown] / volts[shown], ".", markersize=3)
     bottom.set_ylabel("f / VCT (MHz/V)")
-    if shown.all():
-        bottom.set_xlabel("VCT at the pin (V)")
-    else:
-        bottom.set_xlabel(f"VCT at the pin (V); {(~shown).sum()} cycles above {ceiling:.1f} MHz not drawn")
+    label = "VCT at the pin (V)"
+    if odd.any():
+        label += f"; {odd.sum()} cycles above {ceiling:.1f} MHz (x)"
+    bottom.set_xlabel(label)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     top.set_title(f"signoff sim accept --corner {os.path.basename(os.path.normpath(args.run))}, schematic")

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from wasvco.measure import cycle_average, cycles, ratio_deviation_pct, read_wrdata, rising_crossings
+from wasvco.qualified import first_rise, runts_after
 
 
 def parse_windows(text):
@@ -42,11 +43,20 @@ def main(argv=None):
     parser.add_argument("--vmax", type=float, default=1.0)
     parser.add_argument("--from-us", type=float, default=0.0, help="per cycle: ignore cycles that start earlier")
     parser.add_argument("--windows", help="per window instead of per cycle, e.g. 12:25,30:40 in us")
+    parser.add_argument("--phase", help="also count runt cycles after this signal first rises")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.data)
 
     time, clock, pin = read_wrdata(path, ["time", args.clock, args.pin])
     level = 0.5 * (clock.max() + clock.min())
+    if args.phase:
+        (phase,) = read_wrdata(path, [args.phase])
+        t_phase = first_rise(time, phase, 0.5 * (phase.max() + phase.min()))
+        count, where = runts_after(time, clock, level, t_phase)
+        print(f"runts = {count}")
+        print(f"phase_us = {t_phase * 1e6:.4f}")
+        if count:
+            print(f"runt_first_us = {where[0] * 1e6:.4f}")
     if args.windows:
         frequency, volts = per_window(time, clock, pin, level, parse_windows(args.windows))
     else:
