@@ -140,10 +140,25 @@ Whole macro
   made the whole-macro runs stop again within 4 us, so it was dropped. Fixed
   with 29 pF of VDDI decoupling in place of 2.4 pF: VDDI then stays between
   1.08 and 1.20 V at VCT 0.3 V and CLK has one edge a cycle (16 us run at tt).
-- Open: in the acceptance run at tt, CLK still gave three rising edges within
-  0.12 us at 7.4 us, as the doubler started and VCT dipped to 0.27 V. The
-  acceptance figure counts only cycles between 0.3 and 1.0 V, so it leaves
-  them out; the plot (doc/accept_tt.png) counts them below its axis.
+- In the acceptance run at tt, CLK gave three rising edges within 0.12 us at
+  7.4 us, as the doubler started and VCT dipped to 0.27 V, and the wake run at
+  tt showed the same (R20). With CLKI saved, VDDI sagged from 1.20 to 0.88 V
+  while the booster filled VBST, CLKI gave a 25 ns pulse at 2.596 us and another
+  edge at 2.641 us, and the sequencer released PH1 after six full periods and
+  that runt. The wake bench counted every crossing from t = 0, so it printed 9.
+  The clock generator, the booster and the doubler now run from their own rail
+  VDDP, and VDDI and VDDP each have an hv header from VDD (circuits/rails.spice)
+  with 14.6 pF of decoupling. The wake bench counts only qualified cycles after
+  the sequencer's release (wasvco/qualified.py) and prints VDDI's peak-to-peak
+  swing from the release to the end of the run, and the acceptance bench
+  counts runt cycles after the first phase.
+- With VDDP in place, wake at tt still counted one unqualified cycle. CLKI rose
+  with VDDI at 1.26 us and fell for 41 ns at 2.13 us while the ring started,
+  and the power-on reset had already released the sequencer at 1.34 us. The
+  single 0.15/8 um pull-up of POR carried about 0.45 uA, not the 40 nA
+  planned, so the release came 0.1 us after VDDI instead of about 1 us. Fixed
+  with eight such devices in series and 216 fF, which release the sequencer
+  about 1.6 us after VDDI at tt and 3.3 us at slow.
 - The acceptance ramp was 300 us long; at the speed above that is over an hour,
   against the 15 minutes allowed for one simulation. The source now holds 0.31 V
   to 5 us, ramps to 1.25 V at 28 us and holds to 36 us; the 10 kohm and 1 nF source lags
@@ -153,11 +168,14 @@ Whole macro
   and count 7) had no effect: the DC operating point of the whole macro fails,
   ngspice falls back to a transient operating point, and that one does not
   apply .ic. RDY read 0 at t = 0 in every wake run. A VOUT stored by .ic
-  (collapse, restart) can't be had the same way. Fix: a stored VOUT now comes from a bench
-  switch that holds it at its value and opens before EN rises (restart,
-  collapse, collapse_high). Open: the worst power-up state of the flip-flops
-  has no way in yet, so the wake rows hold for ngspice's one power-up state
-  (pending ``wake_worst_state``).
+  (collapse, restart) can't be had the same way, so a stored VOUT now comes
+  from a bench switch that holds it at its value and opens before EN rises.
+  For the flip-flops, the wake bench with worst = 1 runs tran with uic. Their
+  storage nodes start 0.15 V towards RDY high and count 7 while VDDI is off,
+  which leaks away only slowly and steers each latch as VDDI rises. A copy
+  with the sequencer's reset input tied to VDDI reached its first phase 2.0 us
+  after EN with no qualified cycle, so the lean does set the worst state and
+  the rows wakeworst_cycles and wakeworst_time can fail.
 - With EN high from t = 0 the transient operating point of the whole macro took
   about 230 s of one core; with EN low it takes about 8 s. Every whole-macro
   bench now raises EN after 0.5 to 1 us.
