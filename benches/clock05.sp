@@ -37,7 +37,7 @@ if vdd > 1.0
   let tstop = 20e-6
 end
 if vdd > 1.25
-  let tstop = 14.5e-6
+  let tstop = 25e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

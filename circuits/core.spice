@@ -31,10 +31,4 @@ XKN2 CLK CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u               $ drives 100 fF of
 XKP2 CLK CLKB VDDA VDDA sg13_lv_pmos w=2u l=0.13u             $ drives 100 fF off the macro
 XKO CLK HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u              $ pin low while VDDA is off
 
-
-* wire loads
-XWV VCT VSS cparasitic c=30f                                  $ VCT across the core
-XWI IRING VSS cparasitic c=5f
-XWR RUN VSS cparasitic c=10f                                  $ RUN to ring, header and sequencer
-XWK CLKI VSS cparasitic c=10f
 .ends core

@@ -16,6 +16,10 @@ XMSB SENSE PBIAS RS VDDA sg13_lv_pmos w=1.5u l=1u     $ three units from RS, und
 XMSD SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ 2 um2 mirror, 12% sigma against the 3:1 margin
 XMSM START SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ copies XMSB onto START
 XMST NBIAS START VDDA VDDA sg13_hv_pmos w=0.3u l=4u   $ injects while START is low, long to limit the overshoot
+* XCPB holds PBIAS low as VDDA rises, so the reference starts at once. Left to
+* rise with VDDA, PBIAS kept every unit off, START settled near 0.3 V and BIASOK
+* came 11 us late at slow.
+XCPB PBIAS VSS cap_cmim w=2.6u l=2.6u                  $ 10 fF
 
 * BIASOK
 * DELAY charges from two units once START is high and is cleared at once when START falls.
@@ -28,7 +32,6 @@ XI2P DELAYB DELAY VDDA VDDA sg13_lv_pmos w=0.3u l=1u  $ long for leakage
 XI2N DELAYB DELAY VSS VSS sg13_hv_nmos w=0.3u l=0.5u  $ hv, low leakage at fast
 XI3P BIASOK DELAYB VDDA VDDA sg13_lv_pmos w=0.6u l=1u $ drives the BIASOK route
 XI3N BIASOK DELAYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ LV, holds BIASOK low from a low VDDA
-XCP PBIAS VSS cparasitic c=10f                       $ route to stopcmp
 
 * DIVIDER
 * Five equal 2 Mohm segments keep the ratio free of end effects.
@@ -42,17 +45,24 @@ XMSW FOOT VDDI VSS VSS sg13_hv_nmos w=1u l=0.45u     $ opens with VDDI, hv so th
 * OTA BIAS ON VDDI
 XMBN PBI NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u       $ one-unit copy of XMN1
 XMBP PBI PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u        $ local unit diode, keeps VDDI steps off PBIAS
+* XCPBI holds PBI low as VDDI rises, so the tail starts fully on and the diode
+* settles it. Left to rise with VDDI, PBI waited on the 3.3 nA of XMBN, and the
+* starved tail let VR overshoot VDIV by 80% at slow while the ring started.
+XCPBI PBI VSS cap_cmim w=4.5u l=4.5u                   $ 30 fF, twice the tail's gate load
 
 * OTA
-XMT TAIL PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u m=10   $ 30 nA tail
+XMT TAIL PBI VDDI VDDI sg13_lv_pmos w=0.5u l=1u m=10   $ 33 nA tail
 XMIA OTAD VDIV TAIL VDDI sg13_lv_pmos w=2u l=4u      $ 8 um2 pair, offset sigma about 1 mV
 XMIB OTAO VR TAIL VDDI sg13_lv_pmos w=2u l=4u        $ 8 um2 pair, offset sigma about 1 mV
-XMLA OTAD OTAD VSS VSS sg13_lv_nmos w=0.5u l=8u      $ narrow and long for VGS above 0.1 V at fast
-XMLB OTAO OTAD VSS VSS sg13_lv_nmos w=0.5u l=8u      $ matches XMLA
+XMLA OTAD OTAD VSS VSS sg13_lv_nmos w=0.6u l=28u    $ 16.8 um2, offset sigma about 1.4 mV; long, so VGS is 0.2 V at fast, 40 times its leakage
+XMLB OTAO OTAD VSS VSS sg13_lv_nmos w=0.6u l=28u    $ matches XMLA
 
 * FOLLOWER AND RSET
-XMF FD OTAO VR VSS sg13_lv_nmos w=2u l=2u            $ weak inversion up to 235 nA, gate below the pair sources
-XRSET VR VSS VSS rhigh w=0.5u l=131u b=1             $ 850 kohm
+XMF FD OTAO VR VSS sg13_lv_nmos w=2u l=2u            $ weak inversion up to 270 nA, gate below the pair sources
+* RSET is rppd, which spreads 1.21 times from the slow to the fast corner
+* against 1.94 times for rhigh (process and -2300 ppm/K). With rhigh, f(0.5 V)
+* fell outside its window at the crossings.
+XRSET VR VSS VSS rppd w=0.5u l=100u b=15             $ 828 kohm at tt, 906 at slow, 750 at fast
 
 * IRING MIRROR
 XMMD FD FD VDDI VDDI sg13_lv_pmos w=4u l=8u          $ 32 um2 diode, ratio error under 1%

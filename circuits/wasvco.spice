@@ -50,6 +50,9 @@ XCLK CLKI RDYI HALT VBST PH1 PH2 PH1H PH2H VDDP VSS clkgen
 XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS doubler
 
 * wire loads
+XWV VCT VSS cparasitic c=30f                                  $ VCT to the core and the doubler
+XWR RUN VSS cparasitic c=10f                                  $ RUN to the sequencer and the headers
+XWK CLKI VSS cparasitic c=10f                                 $ CLKI to the sequencer and clkgen
 XWP1 PH1H VSS cparasitic c=20f                                $ phases across to the doubler
 XWP2 PH2H VSS cparasitic c=20f
 XWB VBST VSS cparasitic c=20f

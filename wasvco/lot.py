@@ -1,12 +1,16 @@
 """One lot sample of the core against the mismatch-free run of the same corner."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 
+from wasvco.measure import ratio_deviation_pct
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+POINTS = ("03", "05", "10")
 
 
 def nominal_header(text):
@@ -28,12 +32,22 @@ def deviation_pct(sample, reference):
     return 100.0 * abs(sample - reference) / reference
 
 
-def write_deck(path, template, header, netlist):
+def linearity_pct(frequencies, volts):
+    """Largest deviation of f/Vct over the points from their mean, in percent."""
+    if len(frequencies) != len(volts) or len(frequencies) < 2:
+        raise ValueError("need the same number of frequencies and voltages, at least two")
+    for value in (*frequencies, *volts):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{value} is not a positive frequency or voltage")
+    return ratio_deviation_pct(frequencies, volts)
+
+
+def write_deck(path, template, header, netlist, points):
     with open(template) as handle:
         title, *body = handle.read().splitlines(keepends=True)
     with open(path, "w") as handle:
         handle.write(title)
-        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.write(f".include {header}\n.include {netlist}\n.param points={points}\n")
         handle.writelines(body)
 
 
@@ -49,7 +63,6 @@ def simulate(deck, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("template", help="deck whose body follows the model and cell includes")
-    parser.add_argument("--figure", default="f_mhz")
     args = parser.parse_args(argv)
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -61,15 +74,25 @@ def main(argv=None):
     with open(plain_header, "w") as handle:
         handle.write(plain)
 
-    values = {}
-    for name, models in (("sample", header), ("nominal", plain_header)):
+    # The sample runs all three VCT steps, the mismatch-free run only the first (0.5 V).
+    outputs = {}
+    for name, models, points in (("sample", header, 3), ("nominal", plain_header, 1)):
         deck = os.path.join(folder, f"{name}.sp")
-        write_deck(deck, args.template, models, netlist)
-        values[name] = figure(simulate(deck, os.path.join(folder, f"{name}.log")), args.figure)
+        write_deck(deck, args.template, models, netlist, points)
+        outputs[name] = simulate(deck, os.path.join(folder, f"{name}.log"))
 
-    print(f"f_mhz = {values['sample']:.5f}")
-    print(f"f0_mhz = {values['nominal']:.5f}")
-    print(f"f_dev_pct = {deviation_pct(values['sample'], values['nominal']):.4f}")
+    frequencies = [figure(outputs["sample"], f"f{point}_mhz") for point in POINTS]
+    volts = [figure(outputs["sample"], f"vct{point}_v") for point in POINTS]
+    sample = figure(outputs["sample"], "f05_mhz")
+    nominal = figure(outputs["nominal"], "f05_mhz")
+
+    print(f"f_mhz = {sample:.5f}")
+    print(f"f0_mhz = {nominal:.5f}")
+    print(f"f_dev_pct = {deviation_pct(sample, nominal):.4f}")
+    for point, frequency, vct in zip(POINTS, frequencies, volts):
+        print(f"f{point}_mhz = {frequency:.5f}")
+        print(f"vct{point}_v = {vct:.5f}")
+    print(f"lin_dev_pct = {linearity_pct(frequencies, volts):.4f}")
     return 0
 
 
