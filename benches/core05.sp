@@ -34,11 +34,14 @@ CCLK clk 0 100f
 set num_threads=1
 let half = vdd/2
 save v(clk) v(run)
-* The drawn core's start-up takes from 2 us at tt to about 23 us at slow
-* (START charges its wiring from one reference unit), so the four timed
-* cycles start 3 us after RUN rises. At 0.5 MHz they end 11 us after RUN.
+* On the drawn core RUN rises under 1 us after EN at tt and fast and about
+* 9 us after it at slow (START charges from under one reference unit), so the
+* four timed cycles start 3 us after RUN rises. At 0.5 MHz they end 11 us
+* after RUN.
 tran 2n 36u
 meas tran trun when v(run)=$&half rise=1
+let run_us = (trun - 1u) * 1e6
+print run_us
 let tstart = trun + 3u
 meas tran tcycles trig v(clk) val=$&half td=$&tstart rise=1 targ v(clk) val=$&half td=$&tstart rise=5
 let f_mhz = 4/tcycles/1e6

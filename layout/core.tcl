@@ -31,6 +31,10 @@ set quiet_nets {
 # west edge, beside XMP2, XMSB and the first XRREF piece.
 set west_trunks {v.RS}
 set ring_nodes {r.n1 r.n2 r.n3 r.n4 r.n5 r.s1 r.s2}
+set slow_nets {
+    r.n1 r.n2 r.n3 r.n4 r.n5 PBIAS BIASOK v.NBIAS v.RS v.START v.SENSE v.DELAY
+    v.STARTB v.DELAYB
+}
 
 # HELPERS
 proc snap {value} {
@@ -94,11 +98,14 @@ proc row {} {
     set ::rowgroups($::rowcount) {}
 }
 
-proc group {kind supply} {
+# A flipped group has its gate contacts on top, so gates strap up and
+# sources and drains down.
+proc group {kind supply {flip 0}} {
     incr ::groupcount
     lappend ::rowgroups($::rowcount) $::groupcount
     set ::groupkind($::groupcount) $kind
     set ::groupsupply($::groupcount) $supply
+    set ::groupflip($::groupcount) $flip
     set ::groupdevs($::groupcount) {}
 }
 
@@ -117,7 +124,8 @@ array set fet_type {
 # Transistor with its nets as drain, gate and source.
 proc fet {kind w l nets} {
     lassign $nets drain gate source
-    device $::fet_type($kind) [list w $w l $l nf 1 guard 0 topc 0 botc 1 \
+    set flip $::groupflip($::groupcount)
+    device $::fet_type($kind) [list w $w l $l nf 1 guard 0 topc $flip botc [expr {!$flip}] \
         viasrc 0 viadrn 0 viagate 0] \
         [list D $drain G $gate S $source]
 }
@@ -193,56 +201,106 @@ set ring_copy_w 2.0            ;# hv starving copies, XNS0 as two units
 set ring_copy_l 2.0
 set ring_pull_w 5.0
 set ring_pull_l 1.0
-set ring_shaper_pull_w 10.0
 set ring_cap_w 4.0
 set ring_cap_l 3.5
-set ring_first 1.5
-set ring_pitch 9.0             ;# stage columns
+set ring_shaper_x 42.0
+set ring_first 7.0
+set ring_pitch 7.0             ;# stage columns
 set ring_switch_w 2.0         ;# XPkW, XNkW and XN1R
 
 # ROWS
-# LV PMOS on VDDA: reference, BIASOK chain, comparator, clock pin buffer
+# Reference and start-up: the VDDA PMOS strap their gates up, so that their
+# drains meet the NMOS drains of the next row in the channel between the two
+# rows. Each start-up node's devices sit one above the other.
 row
-group nwell VDDA
-fet lvp 4.0 1.0 {v.NBIAS PBIAS v.RS}
-fet lvp 1.5 1.0 {v.SENSE PBIAS v.RS}
-fet lvp 0.5 1.0 {PBIAS PBIAS VDDA}
-fet lvp 0.5 1.0 {v.START PBIAS VDDA}
+group hvnwell VDDA 1
+fet hvp 0.3 4.0 {v.NBIAS v.START VDDA}
+
+group nwell VDDA 1
 fet lvp 0.3 1.0 {v.STARTB v.START VDDA}
+fet lvp 0.5 1.0 {v.START PBIAS VDDA}
+fet lvp 1.5 1.0 {v.SENSE PBIAS v.RS}
+fet lvp 4.0 1.0 {v.NBIAS PBIAS v.RS}
+fet lvp 0.5 1.0 {PBIAS PBIAS VDDA}
 fet lvp 0.5 1.0 {v.DELAY PBIAS VDDA}
 fet lvp 0.5 1.0 {v.DELAY PBIAS VDDA}
 fet lvp 0.3 1.0 {v.DELAYB v.DELAY VDDA}
 fet lvp 0.6 1.0 {BIASOK v.DELAYB VDDA}
+
 for {set unit 0} {$unit < $stop_tail_count} {incr unit} {
     fet lvp 0.5 1.0 {s.TAIL PBIAS VDDA}
 }
+fet lvp 0.5 1.0 {s.STOP PBIAS VDDA}
 fet lvp 0.5 2.2 {s.HA PBIAS VDDA}
 fet lvp 0.5 2.2 {s.HB PBIAS VDDA}
 fet lvp 0.3 0.5 {s.DA s.GO s.HA}
 fet lvp 0.3 0.5 {s.OUT s.GOB s.HB}
-fet lvp 0.5 1.0 {s.STOP PBIAS VDDA}
-fet lvp 1.0 0.13 {CLKB CLKI VDDA}
-fet lvp 2.0 0.13 {CLK CLKB VDDA}
 array_of lvp $stop_pair_w $stop_pair_l ABBA {
     A {s.DA VCT s.TAIL} B {s.OUT VREF s.TAIL}
 }
 
-# hv PMOS: header on VDD, stop comparator logic and start-up injector on VDDA
-group hvnwell VDD
+group hvnwell VDD 1
 fet hvp $hdr_wp $hdr_l {ENB EN VDD}
 fet hvp $hdr_wp $hdr_l {ENI ENB VDD}
 fet hvp $hdr_wnand $hdr_l {HALT ENI VDD}
 fet hvp $hdr_wnand $hdr_l {HALT RUN VDD}
+
+# Start-up NMOS and MIMs, BIASOK chain, comparator logic and header NMOS
+row
+group hvpsub VSS 1
+fet hvn 0.3 0.5 {v.STARTB v.START VSS}
+
+group mim VSS
+mim $vtoi_cst $vtoi_cst v.START
+mim 2.6 2.6 PBIAS
+
+group psub VSS
+fet lvn 0.5 4.0 {v.START v.SENSE VSS}
+fet lvn 0.5 4.0 {v.SENSE v.SENSE VSS}
+
+group hvpsub VSS
+fet hvn 0.3 0.5 {v.DELAY v.STARTB VSS}
+fet hvn 1.0 1.0 {VSS v.DELAY VSS}
+fet hvn 0.3 0.5 {v.DELAYB v.DELAY VSS}
+
+group psub VSS
+fet lvn 0.3 0.13 {BIASOK v.DELAYB VSS}
+
 group hvnwell VDDA
+fet hvp 0.3 0.5 {s.RUNB BIASOK VDDA}
+fet hvp 0.3 0.5 {s.RUNB s.GO VDDA}
+fet hvp 1.0 0.5 {RUN s.RUNB VDDA}
 fet hvp 0.3 0.5 {s.GO s.STOP VDDA}
 fet hvp 0.3 0.5 {s.GOB s.GO VDDA}
-fet hvp 0.3 0.5 {s.RUNB s.GO VDDA}
-fet hvp 0.3 0.5 {s.RUNB BIASOK VDDA}
-fet hvp 1.0 0.5 {RUN s.RUNB VDDA}
-fet hvp 0.3 4.0 {v.NBIAS v.START VDDA}
 
-# rhigh and rppd: the reference resistor over its VDDA well, below its PMOS so
-# that RS stays short, the divider and RSET
+group hvpsub VSS
+fet hvn 0.6 0.5 {s.NAND BIASOK VSS}
+fet hvn 0.6 0.5 {s.RUNB s.GO s.NAND}
+fet hvn 0.5 0.5 {RUN s.RUNB VSS}
+fet hvn 0.3 0.5 {s.GO s.STOP VSS}
+fet hvn 0.3 0.5 {s.GOB s.GO VSS}
+fet hvn $hdr_wn $hdr_l {ENB EN VSS}
+fet hvn $hdr_wn $hdr_l {ENI ENB VSS}
+fet hvn $hdr_wnand $hdr_l {HALT ENI hdr.TMID}
+fet hvn $hdr_wnand $hdr_l {hdr.TMID RUN VSS}
+
+# Reference mirror below the reference PMOS; comparator loads
+row
+group psub VSS
+device align {x 16.0} {}
+fet lvn 0.5 8.0 {v.NBIAS v.NBIAS VSS}
+fet lvn 0.5 8.0 {PBIAS v.NBIAS VSS}
+for {set unit 0} {$unit < $vtoi_bias_units} {incr unit} {
+    fet lvn 0.5 8.0 {v.PBI v.NBIAS VSS}
+}
+
+group psub VSS
+fet lvn 0.3 8.0 {s.STOP s.OUT VSS}
+array_of lvn $stop_load_w $stop_load_l ABBA {
+    A {s.DA s.DA VSS} B {s.OUT s.DA VSS}
+}
+
+# rhigh and rppd: the reference resistor over its VDDA well, the divider and RSET
 row
 group rnwell VDDA
 set piece [expr {$vtoi_ref_length / $vtoi_ref_pieces}]
@@ -266,6 +324,8 @@ for {set index 0} {$index < $vtoi_set_pieces} {incr index} {
 
 # LV PMOS on VDDI: OTA and IRING mirror
 row
+group mim VSS
+mim $vtoi_cpbi $vtoi_cpbi v.PBI
 group nwell VDDI
 for {set unit 0} {$unit < $vtoi_bias_units} {incr unit} {
     fet lvp 0.5 1.0 {v.PBI v.PBI VDDI}
@@ -281,114 +341,93 @@ array_of lvp $vtoi_mirror_w $vtoi_mirror_l ABBA {
 }
 
 # RING STAGES
-# Each stage takes one column through the PMOS, MIM and NMOS rows, so that
-# its node's wires stay short. The stages are folded (1 5 2 4 3), so that no
-# node crosses more than two columns; the shaper sits beside stage 5.
-proc column {stage} {
-    set slot [lsearch {shaper 1 5 2 4 3 start} $stage]
-    device align [list x [expr {$::ring_first + $slot * $::ring_pitch}]] {}
+# Each stage takes one column through the PMOS, NMOS, MIM and starving copy
+# rows, so that its node's wires stay short. The stages are folded (3 4 2 5 1),
+# so that no node crosses more than two columns, and the shaper sits at the
+# right beside stage 1, two columns from stage 5. The PMOS gates strap up, so
+# that the drains of a stage meet between the rows; offsets put both switches
+# and the MIM of a stage on one vertical line. The PMOS switch has its source
+# and drain swapped, so that its node pin faces away from the pull-up.
+proc column {stage offset} {
+    set slot [lsearch {3 4 2 5 1} $stage]
+    set x [expr {$stage eq "shaper" ? $::ring_shaper_x : $::ring_first + $slot * $::ring_pitch}]
+    device align [list x [expr {$x + $offset}]] {}
 }
 
 row
-group nwell VDDI
+group nwell VDDI 1
 fet lvp 2.0 1.0 {r.vbp r.vbp VDDI}
 fet lvp 0.3 0.13 {r.runb RUN VDDI}
-column shaper
-fet lvp $ring_shaper_pull_w 1.0 {r.ps r.vbp VDDI}
-fet lvp 0.3 0.13 {r.s1 r.n5 r.ps}
-fet lvp 0.3 0.5 {r.s2 r.s1 VDDI}
-fet lvp 1.0 0.13 {CLKI r.s2 VDDI}
-foreach stage {1 5 2 4 3} previous {5 4 1 3 2} {
-    column $stage
+foreach stage {3 4 2 5 1} previous {2 3 1 4 5} {
+    column $stage 0
     fet lvp $ring_pull_w $ring_pull_l [list r.p$stage r.vbp VDDI]
-    fet lvp $ring_switch_w 0.13 [list r.n$stage r.n$previous r.p$stage]
+    fet lvp $ring_switch_w 0.13 [list r.p$stage r.n$previous r.n$stage]
     if {$stage % 2 == 1} {
         fet lvp 0.3 0.13 [list r.n$stage RUN VDDI]
     }
 }
-group psub VSS
-array_of lvn $stop_load_w $stop_load_l AB {
-    A {s.DA s.DA VSS} B {s.OUT s.DA VSS}
-}
+column shaper 0
+fet lvp 0.3 0.13 {r.s1 r.n5 r.ps}
+fet lvp $ring_pull_w 1.0 {r.ps r.vbp VDDI}
+fet lvp $ring_pull_w 1.0 {r.ps r.vbp VDDI}
+fet lvp 0.3 0.5 {r.s2 r.s1 VDDI}
+fet lvp 1.0 0.13 {CLKI r.s2 VDDI}
+group nwell VDDA 1
+fet lvp 1.0 0.13 {CLKB CLKI VDDA}
+fet lvp 2.0 0.13 {CLK CLKB VDDA}
 
 row
-group mim VSS
-foreach stage {1 5 2 4 3} {
-    column $stage
-    mim $ring_cap_w $ring_cap_l r.n$stage
-}
-column start
-mim $vtoi_cst $vtoi_cst v.START
-mim $vtoi_cpbi $vtoi_cpbi v.PBI
-group psub VSS
-array_of lvn $stop_load_w $stop_load_l BA {
-    A {s.DA s.DA VSS} B {s.OUT s.DA VSS}
-}
-
-row
-group psub VSS
+group psub VSS 1
 fet lvn 1.0 0.13 {r.vbp RUN r.pcopy}
 fet lvn 0.15 0.13 {r.runb RUN VSS}
-column shaper
+column 3 3.72
+fet lvn $ring_switch_w 0.13 {r.n3 r.n2 r.q3}
+column 4 3.72
+fet lvn $ring_switch_w 0.13 {r.n4 r.n3 r.q4}
+fet lvn 0.15 0.13 {r.n4 r.runb VSS}
+column 2 3.72
+fet lvn $ring_switch_w 0.13 {r.n2 r.n1 r.q2}
+fet lvn 0.15 0.13 {r.n2 r.runb VSS}
+column 5 3.72
+fet lvn $ring_switch_w 0.13 {r.n5 r.n4 r.q5}
+column 1 3.72
+fet lvn $ring_switch_w 0.13 {r.n1 r.n5 r.m1}
+fet lvn $ring_switch_w 0.13 {r.m1 RUN r.q1}
+column shaper 0
 fet lvn 0.15 0.13 {r.s1 r.n5 r.qs}
 fet lvn 0.15 0.13 {r.s1 r.runb VSS}
 fet lvn 0.15 0.5 {r.s2 r.s1 VSS}
 fet lvn 0.5 0.13 {CLKI r.s2 VSS}
-column 1
-fet lvn $ring_switch_w 0.13 {r.n1 r.n5 r.m1}
-fet lvn $ring_switch_w 0.13 {r.m1 RUN r.q1}
-column 5
-fet lvn $ring_switch_w 0.13 {r.n5 r.n4 r.q5}
-column 2
-fet lvn $ring_switch_w 0.13 {r.n2 r.n1 r.q2}
-fet lvn 0.15 0.13 {r.n2 r.runb VSS}
-column 4
-fet lvn $ring_switch_w 0.13 {r.n4 r.n3 r.q4}
-fet lvn 0.15 0.13 {r.n4 r.runb VSS}
-column 3
-fet lvn $ring_switch_w 0.13 {r.n3 r.n2 r.q3}
-
-# LV NMOS: clock pin and comparator gain stage
-fet lvn 0.3 0.13 {CLKI HALT VSS}
+group psub VSS
 fet lvn 0.5 0.13 {CLKB CLKI VSS}
 fet lvn 1.0 0.13 {CLK CLKB VSS}
+fet lvn 0.3 0.13 {CLKI HALT VSS}
 fet lvn 0.3 0.13 {CLK HALT VSS}
-fet lvn 0.3 8.0 {s.STOP s.OUT VSS}
 
-# hv NMOS: header, BIASOK chain, divider switch, comparator logic, starving copies
+row
+group mim VSS
+foreach stage {3 4 2 5 1} {
+    column $stage 1.27
+    mim $ring_cap_w $ring_cap_l r.n$stage
+}
+
+# Starving copies at half the column pitch, each stage's copy under its own
+# column, with the diode and the PMOS bias copy beside the centre.
 row
 group hvpsub VSS
-fet hvn $hdr_wn $hdr_l {ENB EN VSS}
-fet hvn $hdr_wn $hdr_l {ENI ENB VSS}
-fet hvn $hdr_wnand $hdr_l {HALT ENI hdr.TMID}
-fet hvn $hdr_wnand $hdr_l {hdr.TMID RUN VSS}
-fet hvn 0.3 0.5 {v.STARTB v.START VSS}
-fet hvn 0.3 0.5 {v.DELAY v.STARTB VSS}
-fet hvn 1.0 1.0 {VSS v.DELAY VSS}
-fet hvn 0.3 0.5 {v.DELAYB v.DELAY VSS}
-fet hvn 1.0 0.45 {v.FOOT VDDI VSS}
-fet hvn 0.3 0.5 {s.GO s.STOP VSS}
-fet hvn 0.3 0.5 {s.GOB s.GO VSS}
-fet hvn 0.6 0.5 {s.RUNB s.GO s.NAND}
-fet hvn 0.6 0.5 {s.NAND BIASOK VSS}
-fet hvn 0.5 0.5 {RUN s.RUNB VSS}
-group hvpsub VSS
-array_of hvn $ring_copy_w $ring_copy_l 135QDQC24 {
+set copy_nets {
     1 {r.q1 IRING VSS} 2 {r.q2 IRING VSS} 3 {r.q3 IRING VSS}
     4 {r.q4 IRING VSS} 5 {r.q5 IRING VSS} Q {r.qs IRING VSS}
     D {IRING IRING VSS} C {r.pcopy IRING VSS}
+    - {VSS VSS VSS}
 }
-
-# LV NMOS: reference mirror, start-up sense and follower
+foreach unit [split -3-4D2C5-1QQ- ""] index {-1 0 1 2 3 4 5 6 7 8 9 10 11} {
+    device align [list x [expr {$ring_first + 3.2 - 0.6 + $index * $ring_pitch / 2.0}]] {}
+    fet hvn $ring_copy_w $ring_copy_l [dict get $copy_nets $unit]
+}
+group hvpsub VSS
+fet hvn 1.0 0.45 {v.FOOT VDDI VSS}
 group psub VSS
-fet lvn 0.5 8.0 {v.NBIAS v.NBIAS VSS}
-fet lvn 0.5 8.0 {PBIAS v.NBIAS VSS}
-for {set unit 0} {$unit < $vtoi_bias_units} {incr unit} {
-    fet lvn 0.5 8.0 {v.PBI v.NBIAS VSS}
-}
-fet lvn 0.5 4.0 {v.SENSE v.SENSE VSS}
-fet lvn 0.5 4.0 {v.START v.SENSE VSS}
-fet lvn 0.3 0.13 {BIASOK v.DELAYB VSS}
 fet lvn 2.0 2.0 {v.FD v.OTAO v.VR}
 
 # OTA loads, common centroid over two rows
@@ -430,7 +469,7 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
         set kind $groupkind($g)
         set margin $ring_margin($kind)
         set gap [expr {[string match r* $kind] ? $resistor_gap : $device_gap}]
-        if {$kind eq "mim"} {set gap 2.0}
+        if {$kind eq "mim"} {set gap 1.0}
         set x [expr {$x + $margin}]
         set groupx1($g) $x
         set tallest 0.0
@@ -451,7 +490,7 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
         set x [expr {$x + $margin + $group_gap}]
         set height [expr {max($height, $tallest + 2 * $margin)}]
     }
-    set rowheight($rowindex) [expr {$height + 2.0}]
+    set rowheight($rowindex) [expr {$height + 1.0}]
     set rowwidth($rowindex) $x
     puts "row $rowindex: [format %.1f $x] um wide, [format %.1f $height] um high"
 }
@@ -480,13 +519,19 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
             set nets $devnets($dev)
             if {$devtype($dev) eq "cap_cmim"} {
                 lassign $cellbox($cell) cx1 cy1 cx2 cy2
-                addpin $rowindex up [dict get $nets T] $devx($dev) [expr {$devy($dev) + $cy2 + 1.8}]
+                # A stage node's trunk lands on its MIM's via stack directly.
+                set top [dict get $nets T]
+                if {$top in $ring_nodes} {
+                    set mimtap($top) $devx($dev)
+                } else {
+                    addpin $rowindex up $top $devx($dev) [expr {$devy($dev) + $cy2 + 1.8}]
+                }
                 addpin $rowindex down [dict get $nets B] $devx($dev) [expr {$devy($dev) + $cy1 - 1.3}]
                 continue
             }
             foreach label [dict keys $nets] {
                 lassign $cellpin($cell,$label) px py
-                set side [expr {$label in {D S R1} ? "up" : "down"}]
+                set side [expr {($label in {D S R1}) != $groupflip($g) ? "up" : "down"}]
                 set px [expr {$devx($dev) + $px}]
                 set py [expr {$devy($dev) + $py}]
                 # Transistor pins leave the device on a Metal1 stub, so that no
@@ -502,8 +547,9 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
         if {$groupkind($g) ne "mim"} {
             set margin $ring_margin($groupkind($g))
             set ringx1($g) [expr {$groupx1($g) - $margin}]
-            set ringy2($g) [expr {$grouph($g) / 2.0 + $margin}]
-            addpin $rowindex up $groupsupply($g) $ringx1($g) $ringy2($g)
+            # The ring joins its supply on the side of the sources.
+            set ringedge($g) [expr {($groupflip($g) ? -1 : 1) * ($grouph($g) / 2.0 + $margin)}]
+            addpin $rowindex [expr {$groupflip($g) ? "down" : "up"}] $groupsupply($g) $ringx1($g) $ringedge($g)
         }
     }
 }
@@ -575,6 +621,14 @@ foreach span $ordered {
         }
     }
     set centre [expr {round([tcl::mathfunc::max {*}$xs] + [tcl::mathfunc::min {*}$xs]) / 2.0}]
+    # A stage node's trunk drops from its own drains to its MIM; only the
+    # gate tracks reach over to the next stage.
+    if {$net in $ring_nodes} {
+        set centre [lindex [lsort -real $xs] [expr {[llength $xs] / 2}]]
+    }
+    if {[info exists mimtap($net)]} {
+        set centre $mimtap($net)
+    }
     for {set step 0} {1} {incr step} {
         set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $trunk_pitch}]
         if {$x < 0.5} {continue}
@@ -590,6 +644,9 @@ foreach span $ordered {
         if {$free} {
             lappend blocks [list $x $first $last $space]
             set trunkx($net) $x
+            if {[info exists mimtap($net)] && $x != $mimtap($net)} {
+                error "trunk of $net misses its MIM"
+            }
             break
         }
     }
@@ -611,30 +668,40 @@ foreach channel $channels {
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
         lappend spans [list $net $x1 $x2]
     }
-    # A quiet net keeps the slots on either side of its track empty.
-    set slotends {}
-    foreach span [lsort -real -index 1 $spans] {
+    # Slow nets take the slots nearest the row first, so that their straps
+    # stay short, and they and the quiet nets keep the slots on either side
+    # of their tracks free of other tracks. Each slot lists its tracks and
+    # the spans kept free beside them.
+    set slotspans {}
+    set ordered [concat \
+        [lsort -real -index 1 [lmap span $spans {expr {[lindex $span 0] in $slow_nets ? $span : [continue]}}]] \
+        [lsort -real -index 1 [lmap span $spans {expr {[lindex $span 0] in $slow_nets ? [continue] : $span}}]]]
+    foreach span $ordered {
         lassign $span net x1 x2
-        set reach [expr {$net in $quiet_nets ? 1 : 0}]
+        set reach [expr {$net in $quiet_nets || $net in $slow_nets ? 1 : 0}]
         for {set slot 0} {1} {incr slot} {
             set free 1
             for {set near [expr {$slot - $reach}]} {$near <= $slot + $reach} {incr near} {
-                if {$near < 0} {continue}
-                if {$near < [llength $slotends] && [lindex $slotends $near] + $track_space > $x1} {
-                    set free 0
+                if {$near < 0 || $near >= [llength $slotspans]} {continue}
+                foreach used [lindex $slotspans $near] {
+                    lassign $used u1 u2 kept
+                    if {$near != $slot && $kept} {continue}
+                    if {$u1 < $x2 + $track_space && $x1 < $u2 + $track_space} {
+                        set free 0
+                    }
                 }
             }
             if {$free} {break}
         }
         for {set near [expr {$slot - $reach}]} {$near <= $slot + $reach} {incr near} {
             if {$near < 0} {continue}
-            while {[llength $slotends] <= $near} {lappend slotends -1e9}
-            lset slotends $near $x2
+            while {[llength $slotspans] <= $near} {lappend slotspans {}}
+            lset slotspans $near [concat [lindex $slotspans $near] [list [list $x1 $x2 [expr {$near != $slot}]]]]
         }
         set trackslot($rowindex,$side,$net) $slot
         set trackspan($rowindex,$side,$net) [list $x1 $x2]
     }
-    set slots($rowindex,$side) [llength $slotends]
+    set slots($rowindex,$side) [llength $slotspans]
 }
 
 # Rows from the top down: upper channel, devices, lower channel.
@@ -649,9 +716,13 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
 }
 set bottom $y
 
+# Slots count from the row outwards on both sides.
 proc tracky {rowindex side net} {
-    return [expr {$::channeltop($rowindex,$side) - 0.1 \
-        - $::trackslot($rowindex,$side,$net) * $::track_pitch}]
+    set slot $::trackslot($rowindex,$side,$net)
+    if {$side eq "up"} {
+        set slot [expr {$::slots($rowindex,up) - 1 - $slot}]
+    }
+    return [expr {$::channeltop($rowindex,$side) - 0.1 - $slot * $::track_pitch}]
 }
 
 # DEVICES
@@ -669,6 +740,9 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
                 lassign $cellbox($cell) cx1 cy1 cx2 cy2
                 # Top plate up to TopMetal1, then down a via stack to Metal2.
                 set ty [expr {$y + $cy2 + 1.8}]
+                if {[dict get $devnets($dev) T] in $ring_nodes} {
+                    lappend trunkys([dict get $devnets($dev) T]) $ty
+                }
                 rect m6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$ty + 0.7}]
                 box values [snap [expr {$x - 0.31}]] [snap [expr {$ty - 0.31}]] \
                     [snap [expr {$x + 0.31}]] [snap [expr {$ty + 0.31}]]
@@ -703,10 +777,11 @@ foreach rowindex [lsort -integer [array names rowgroups]] {
             nwell - rnwell {sg13g2::nwell_draw}
             hvnwell {sg13g2::hvnwell_draw}
         }
-        box values [snap [expr {$ringx1($g) - 0.15}]] [snap [expr {$yc + $half - 0.15}]] \
-            [snap [expr {$ringx1($g) + 0.15}]] [snap [expr {$yc + $half + 0.15}]]
+        set edge [expr {$yc + $ringedge($g)}]
+        box values [snap [expr {$ringx1($g) - 0.15}]] [snap [expr {$edge - 0.15}]] \
+            [snap [expr {$ringx1($g) + 0.15}]] [snap [expr {$edge + 0.15}]]
         paint m1
-        via 1 $ringx1($g) [expr {$yc + $half}]
+        via 1 $ringx1($g) $edge
     }
 }
 
@@ -741,6 +816,20 @@ foreach channel $channels {
             lappend trunkys($net) $ty
         }
     }
+}
+
+# WIRE LENGTHS
+# Tracks and trunks of the slow nets, for the log.
+foreach net $slow_nets {
+    set length 0.0
+    foreach key [array names trackspan *,$net] {
+        lassign $trackspan($key) x1 x2
+        set length [expr {$length + $x2 - $x1}]
+    }
+    if {[info exists trunkys($net)]} {
+        set length [expr {$length + [tcl::mathfunc::max {*}$trunkys($net)] - [tcl::mathfunc::min {*}$trunkys($net)]}]
+    }
+    puts "wire $net [format %.1f $length] um"
 }
 
 # TRUNKS AND PORT LABELS
