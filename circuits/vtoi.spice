@@ -9,9 +9,12 @@ XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u     $ 4 um2 mirror, offset sig
 XMN2 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u       $ matches XMN1
 
 * START-UP
-* XMSB runs from RS, so it outweighs XMSA three to one until the drop across RREF passes UT ln 3.
+* XMSB runs from RS, so it outweighs XMSA one and a half to one until the drop
+* across RREF passes UT ln 1.5. With one unit in XMSA, START crawled up at about
+* 35 mV/us through its wiring once the reference had settled, and RUN came
+* 8.6 us after EN at slow on the extracted core.
 XCST START VSS cap_cmim w=2u l=2u                     $ holds START low while VDDA rises
-XMSA START PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u   $ one unit pulls up
+XMSA START PBIAS VDDA VDDA sg13_lv_pmos w=1u l=1u     $ two units, START climbs at slow once the reference has settled
 XMSB SENSE PBIAS RS VDDA sg13_lv_pmos w=1.5u l=1u     $ three units from RS, under half a unit when running
 XMSD SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ 2 um2 mirror, 12% sigma against the 3:1 margin
 XMSM START SENSE VSS VSS sg13_lv_nmos w=0.5u l=4u     $ copies XMSB onto START

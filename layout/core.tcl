@@ -218,7 +218,7 @@ fet hvp 0.3 4.0 {v.NBIAS v.START VDDA}
 
 group nwell VDDA 1
 fet lvp 0.3 1.0 {v.STARTB v.START VDDA}
-fet lvp 0.5 1.0 {v.START PBIAS VDDA}
+fet lvp 1.0 1.0 {v.START PBIAS VDDA}
 fet lvp 1.5 1.0 {v.SENSE PBIAS v.RS}
 fet lvp 4.0 1.0 {v.NBIAS PBIAS v.RS}
 fet lvp 0.5 1.0 {PBIAS PBIAS VDDA}
