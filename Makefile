@@ -4,7 +4,7 @@ CELLS    := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all sequencer check signoff test accept-plot review crossings clean
+.PHONY: all sequencer check signoff test accept-plot review crossings s4-held clean
 
 all: sequencer
 
@@ -39,7 +39,7 @@ accept-plot: all
 
 # Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := wakevdd restart collapse stress_run stress_vdd ring doubler doubler_back
+REVIEW := wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back
 
 review: all
 	mkdir -p build/review
@@ -72,6 +72,17 @@ layout:
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-python3} layout/plot.py build/core.gds doc/core_layout.png
+
+# collapse on a copy whose S4 comparator is held in its closing state; its rows
+# must fail there while VOUT is under the output limit (doc/review_runs.rst)
+s4-held: all
+	rm -rf build/s4_held && mkdir -p build/s4_held
+	git ls-files | tar -cf - -T - | tar -xf - -C build/s4_held
+	cd build/s4_held && patch -p1 < tests/cases/review/s4_comparator_held.patch && $(MAKE) -s sequencer layout
+	cd build/s4_held && for corner in tt slow; do \
+	  signoff sim benches/review.toml collapse --corner $$corner -j 2 > collapse.$$corner.log 2>&1; \
+	  tail -n 12 collapse.$$corner.log; \
+	done
 
 clean:
 	rm -rf build

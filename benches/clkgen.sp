@@ -9,10 +9,13 @@ clock generator block bench
 * from VBST, well under its load.
 .option abstol=1e-11 rshunt=1e10 trtol=1
 
-* SUPPLIES: VDDI SWITCHES OFF WITH HALT, OR COLLAPSES WITH HALT LOW
-Vddi vddi 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 0)
+* SUPPLIES: VDDP FROM ITS HEADER, ON WHILE HALT IS LOW; THE SECOND COPY'S RAIL
+* COLLAPSES WITH HALT LOW
+Vdd vdd 0 {vdd}
+Venb enb 0 0
+Vhalt halt 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 32u 0 32.01u {vdd})
+XR enb halt vdda vddai vddp vdd 0 rails
 Vddc vddc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 0)
-Vhalt halt 0 pwl(0 0 32u 0 32.01u {vdd})
 
 * CLK FROM A BUFFER LIKE THE RING'S, RDY AFTER TEN MICROSECONDS
 Vbuf vbuf 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 0)
@@ -30,22 +33,28 @@ XLclkc clkc 0 cparasitic c=20f
 Vrdy rdy 0 pwl(0 0 {2u + 8.3*period} 0 {2u + 8.3*period + 2n} {vdd} 32u {vdd} 32.01u 0)
 Vrdyc rdyc 0 pwl(0 0 {2u + 8.3*period} 0 {2u + 8.3*period + 2n} {vdd} 32u {vdd} 32.01u 0)
 
-X1 clk rdy halt vbst ph1 ph2 ph1h ph2h vddi 0 clkgen
+X1 clk rdy halt vbst ph1 ph2 ph1h ph2h vddp 0 clkgen
 X2 clkc rdyc 0 vbstc ph1c ph2c ph1hc ph2hc vddc 0 clkgen
 
-* DOUBLER LOADS
-XL1 ph1 0 cparasitic c=50f
-XL2 ph2 0 cparasitic c=50f
-XL3 ph1h 0 cparasitic c=200f
-XL4 ph2h 0 cparasitic c=200f
-Ivbst vbst 0 pwl(0 0 2u 0 3u 0.5u 32u 0.5u 32.01u 0)
+* DOUBLER AT VCT 0.6 V WITH 2 UA, HELD UNTIL RDY
+Vsrc vsrc 0 0.6
+Rsrc vsrc vct 1k
+Cres vct 0 1n
+Vhold hold 0 pwl(0 {vdd} {2u + 8.3*period} {vdd} {2u + 8.3*period + 2n} 0 32u 0 32.01u {vdd})
+XD vct vout vbst ph1 ph2 ph1h ph2h hold vddp 0 doubler
+Bload vout 0 i=2u*(1-exp(-max(v(vout),0)/0.05))
+XW1 ph1h 0 cparasitic c=20f
+XW2 ph2h 0 cparasitic c=20f
+XW3 vbst 0 cparasitic c=20f
+
+* LOADS OF THE SECOND COPY
 XL1c ph1c 0 cparasitic c=50f
 XL2c ph2c 0 cparasitic c=50f
 XL3c ph1hc 0 cparasitic c=200f
 XL4c ph2hc 0 cparasitic c=200f
 Ivbstc vbstc 0 pwl(0 0 2u 0 3u 0.5u 32u 0.5u 34u 0)
 
-.save v(rdy) v(vddi) v(vbst) v(ph1) v(ph2) v(ph1h) v(ph2h) i(Vddi) v(x1.pumpa) v(x1.pumpb)
+.save v(rdy) v(vddp) v(vbst) v(ph1) v(ph2) v(ph1h) v(ph2h) i(Vdd) v(x1.pumpa) v(x1.pumpb) v(vout)
 .save v(vddc) v(vbstc) v(x2.pumpa) v(x2.pumpb)
 
 .control
@@ -56,8 +65,8 @@ tran 5n 40u
 meas tran vbst_v min v(vbst) from=20u to=31u
 meas tran vbst_mean avg v(vbst) from=20u to=31u
 
-* NON-OVERLAP GAPS, LOW SIDE AT VDDI/2, HIGH SIDE AT VBST/2
-let half = v(vddi)/2
+* NON-OVERLAP GAPS, LOW SIDE AT VDDP/2, HIGH SIDE AT VBST/2
+let half = v(vddp)/2
 let halfh = v(vbst)/2
 let p1 = v(ph1) - half
 let p2 = v(ph2) - half
@@ -98,19 +107,19 @@ let rd = v(rdy) - half
 meas tran trdy when rd=0 rise=1 td=3u
 let rdy_to_ph1_ns = 1e9*(tfirst_r - trdy)
 
-* VDDI CURRENT OVER SIX WHOLE PERIODS
+* SUPPLY CURRENT THROUGH THE HEADER OVER SIX WHOLE PERIODS
 meas tran tw0 when p1=0 rise=1 td=20u
 meas tran tw1 when p1=0 rise=7 td=20u
-meas tran iddi avg i(Vddi) from=tw0 to=tw1
-let idd_ua = -iddi/1e-6
+meas tran iddp avg i(Vdd) from=tw0 to=tw1
+let idd_ua = -iddp/1e-6
 
 * DISCHARGE AFTER HALT
 meas tran tdis when v(vbst)=0.1 fall=last
 let discharge_us = (tdis - 32u)/1e-6
 
 * REFRESH PAIR, LARGEST VOLTAGE ACROSS TWO TERMINALS
-let lva = abs(v(x1.pumpa) - v(vddi))
-let lvb = abs(v(x1.pumpb) - v(vddi))
+let lva = abs(v(x1.pumpa) - v(vddp))
+let lvb = abs(v(x1.pumpb) - v(vddp))
 let lvab = abs(v(x1.pumpa) - v(x1.pumpb))
 let lvc = abs(v(x2.pumpa) - v(vddc))
 let lvd = abs(v(x2.pumpb) - v(vddc))
@@ -127,7 +136,8 @@ let lvz = (lv5 + lv6 + abs(lv5 - lv6))/2
 let lvxy = (lvx + lvy + abs(lvx - lvy))/2
 let refresh_max_v = (lvxy + lvz + abs(lvxy - lvz))/2
 meas tran vbst_collapse_v find v(vbstc) at=40u
+meas tran vout_v avg v(vout) from=20u to=31u
 
-print vbst_v vbst_mean gap_ns first_ph1_ns ph1_ns first_ph2_ns rdy_to_ph1_ns idd_ua discharge_us refresh_max_v vbst_collapse_v
+print vbst_v vbst_mean vout_v gap_ns first_ph1_ns ph1_ns first_ph2_ns rdy_to_ph1_ns idd_ua discharge_us refresh_max_v vbst_collapse_v
 .endc
 .end

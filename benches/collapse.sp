@@ -6,10 +6,10 @@ wasvco source collapse with VOUT stored, VCT through a diode
 * whole macro). The source, behind the rectifier's Schottky diode, holds VCT near
 * 0.6 V (vsource 0.76 V, VOUT stored at 1.1 V) or 1.0 V (vsource 1.16 V, VOUT at
 * 2.0 V) until tfade, a few cycles after the first doubler phase at each supply
-* (first phases at VCT 0.6 V: 4.8, 7.3 and 16.1 us at fast, tt and slow), then
-* fades to 0 within 2 us. The run ends once RUN has fallen, or at 50 us.
+* (first phases at VCT 0.6 V near 10 us at 1.2 V and 22 us at 0.9 V), then
+* fades to 0 within 2 us. The run ends once RUN has fallen, or at 60 us.
 .param vsource=0.76 vstored=1.1
-.param tfade={vdd > 1.25 ? 9u : (vdd > 1.0 ? 12u : 18u)}
+.param tfade={vdd > 1.25 ? 14u : (vdd > 1.0 ? 16u : 28u)}
 .csparam tfade={tfade}
 
 * SUPPLY AND INPUTS
@@ -59,7 +59,7 @@ let half = vdd/2
 let low = vdd/10
 save v(vct) v(vout) v(xdut.run) v(xdut.ph1) i(VAM)
 stop when time > $&tfade when v(xdut.run) < $&low
-tran 10n 50u 0 2n
+tran 10n 60u 0 2n
 let tend = time[length(time)-1]
 
 * charge returned through the VCT pin once the source fades, to the run's end

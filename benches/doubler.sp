@@ -4,8 +4,13 @@ doubler block: pumping at Vct 0.6 V with 2 uA, from empty and from a stored 0.7 
 .param fclk={vdd < 1.0 ? 0.66e6 : (vdd > 1.3 ? 1.3e6 : 0.96e6)}
 .param period={1/fclk} width={period/2-50n} thold=2u tstop=60u
 
+* At slow the run stopped with 'timestep too small' at 42.2 us, as S4 turned on,
+* once S4 precharged from its limited rail. trtol 0.3 carries every corner, as it
+* does the whole macro.
+.option trtol=0.3
+
 * SUPPLIES
-Vddi VDDI 0 {vdd}
+Vddp VDDP 0 {vdd}
 Vbsrc vbsrc 0 {2*vdd}
 Vbst vbsrc vbm 0
 Rbst vbm VBST 1k
@@ -30,19 +35,29 @@ Vstore vstore 0 {vstore}
 Spre VOUT vstore HOLD 0 precharge
 .model precharge sw vt=0.4 vh=0.05 ron=100 roff=1e12
 
-XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDI 0 doubler
+XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP 0 doubler
 
 .control
 set num_threads=1
-save v(VOUT) v(VCT) v(VBST) i(Vin) i(Vddi) i(Vbst) v(xd.g1) v(xd.g2) v(xd.g3) v(xd.g4) v(xd.ct) v(xd.cb)
+save v(VOUT) v(VCT) v(VBST) i(Vin) i(Vddp) i(Vbst) v(xd.g1) v(xd.g2) v(xd.g3) v(xd.g4) v(xd.ct) v(xd.cb)
+save v(xd.vpre) v(xd.xb1.t) v(xd.xb1.w) v(xd.xb3.t) v(xd.xb3.w) v(xd.xb4.t) v(xd.xb4.w)
 tran 2n 60u 0 5n
 meas tran vout_min min v(VOUT) from=45u to=60u
 meas tran vout_mean avg v(VOUT) from=45u to=60u
 meas tran vct_mean avg v(VCT) from=45u to=60u
 meas tran iin avg i(Vin) from=45u to=60u
-meas tran iddi avg i(Vddi) from=45u to=60u
+meas tran iddp avg i(Vddp) from=45u to=60u
 meas tran ibst avg i(Vbst) from=45u to=60u
 meas tran vout_10us find v(VOUT) at=12u
+meas tran vpre_v avg v(xd.vpre) from=45u to=60u
+
+* HIGHEST FORWARD BIAS INTO THE PRECHARGE DEVICES' WELLS
+let f1 = max(v(VBST) - v(xd.xb1.w), v(xd.xb1.t) - v(xd.xb1.w))
+let f3 = max(v(VBST) - v(xd.xb3.w), v(xd.xb3.t) - v(xd.xb3.w))
+let f4 = max(v(xd.vpre) - v(xd.xb4.w), v(xd.xb4.t) - v(xd.xb4.w))
+let fwd = max(max(f1, f3), f4)
+meas tran well_fwd max fwd from=45u to=60u
+let well_fwd_v = well_fwd
 meas tran vg1 max v(xd.g1)
 meas tran vg2 max v(xd.g2)
 meas tran vg3 max v(xd.g3)
@@ -53,9 +68,9 @@ let hold_gate_v = hold_gate
 let iin_ua = iin*1e6
 let eff_pct = 100*vout_mean*2e-6/(vct_mean*iin)
 let vgate_max_v = max(max(vg1, vg2), max(vg3, vg4))
-let iddi_na = -iddi*1e9
+let iddp_na = -iddp*1e9
 let ibst_ua = ibst*1e6
-print vout_min vout_mean iin_ua eff_pct vgate_max_v vg1 vg2 vg3 vg4 iddi_na ibst_ua vout_10us vct_mean hold_gate_v
+print vout_min vout_mean iin_ua eff_pct vgate_max_v vg1 vg2 vg3 vg4 iddp_na ibst_ua vpre_v well_fwd_v vout_10us vct_mean hold_gate_v
 
 * RESTART FROM A STORED 0.7 V
 alterparam vstore=0.7

@@ -5,7 +5,7 @@ doubler block: source fades under a charged VOUT while the phases keep running
 .param period={1/fclk} width={period/2-50n} thold=2u tfade=5u tzero=25u
 
 * SUPPLIES
-Vddi VDDI 0 {vdd}
+Vddp VDDP 0 {vdd}
 Vbsrc vbsrc 0 {2*vdd}
 Rbst vbsrc VBST 1k
 Cbst VBST 0 10p
@@ -27,7 +27,7 @@ Spre VOUT vstore HOLD 0 precharge
 Sres vres vsrc HOLD 0 precharge
 .model precharge sw vt=0.4 vh=0.05 ron=100 roff=1e12
 
-XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDI 0 doubler
+XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP 0 doubler
 
 .control
 set num_threads=1

@@ -1,6 +1,10 @@
 wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
+* longrun = 1 at the crossings with VDD at 1.32 V, where the clock is slower
+* than at the fast corner
+.param longrun=0
+.csparam longrun={longrun}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VOUT and the supply are taken over cycles 8 to 12 after the
@@ -34,12 +38,15 @@ save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
 
 * run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
 * clock periods after the last edge that it measures at its corner
-let tstop = 32e-6
+let tstop = 46e-6
 if vdd > 1.0
-  let tstop = 21.5e-6
+  let tstop = 28e-6
 end
 if vdd > 1.25
-  let tstop = 16.5e-6
+  let tstop = 22e-6
+end
+if longrun > 0
+  let tstop = 30e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

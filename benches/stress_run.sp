@@ -2,8 +2,8 @@ wasvco terminal voltages at VDD 1.32 V, EN rising at VCT 1.0 V into an empty VOU
 .include circuits/wasvco.spice
 .option interp trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). The unloaded VOUT is within a few mV of 2 VCT 8 us after the
-* first doubler phase.
+* whole macro). The unloaded VOUT climbs toward 2 VCT and stops at the
+* doubler's output limit, where S4 stops switching.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 1.32

@@ -2,15 +2,22 @@ wasvco terminal voltages, VDD falling from 1.32 V with VBST and VOUT charged
 .include circuits/wasvco.spice
 .option interp trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). The unloaded VOUT is within a few mV of 2 VCT 8 us after the
-* first doubler phase.
+* whole macro). The unloaded VOUT climbs toward 2 VCT and stops at the
+* doubler's output limit, where S4 stops switching.
+
+* At fast the whole macro runs at 30 to 47 s per simulated us with VCT at
+* 1.0 V, so the fall starts at 12 us there, once VBST and VOUT are charged,
+* and takes 8 us; the other corners keep 18 us and 10 us.
+.csparam vdd={vdd}
+.param tfall = {vdd > 1.3 ? 12u : 18u}
+.param tzero = {vdd > 1.3 ? 20u : 28u}
 
 * SUPPLY AND INPUTS
-VDD vdd 0 pwl(0 1.32 18u 1.32 28u 0)
+VDD vdd 0 pwl(0 1.32 {tfall} 1.32 {tzero} 0)
 VSRC src 0 1.0
 RSRC src vct 1k
 CRES vct 0 1n
-VEN enx 0 pwl(0 0 1u 0 1.01u 1.32 18u 1.32 28u 0)
+VEN enx 0 pwl(0 0 1u 0 1.01u 1.32 {tfall} 1.32 {tzero} 0)
 REN enx en 10k
 CEN en 0 20f
 VREFX refx 0 0.225
@@ -25,7 +32,11 @@ CRDY rdy 0 100f
 
 .control
 set num_threads=1
-tran 10n 32u 0 2n
+let tstop = 32e-6
+if vdd > 1.3
+  let tstop = 24e-6
+end
+tran 10n $&tstop 0 2n
 write stress.raw
 meas tran vout_peak_v max v(vout)
 meas tran vbst_peak_v max v(xdut.vbst)

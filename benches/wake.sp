@@ -1,6 +1,10 @@
 wasvco wake-up at VCT 0.3 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
+* longrun = 1 at the crossings with VDD at 1.32 V, where the clock is slower
+* than at the fast corner
+.param longrun=0
+.csparam longrun={longrun}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VOUT is taken over the sixth cycle after the first phase. Ring
@@ -50,12 +54,15 @@ save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vo
 
 * run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
 * clock periods after the last edge that it measures at its corner
-let tstop = 45e-6
+let tstop = 50e-6
 if vdd > 1.0
-  let tstop = 31.5e-6
+  let tstop = 35e-6
 end
 if vdd > 1.25
-  let tstop = 24.5e-6
+  let tstop = 28e-6
+end
+if longrun > 0
+  let tstop = 35e-6
 end
 if worst > 0
   tran 10n $&tstop 0 2n uic

@@ -33,7 +33,7 @@ set wr_vecnames
 * v(vdd) is saved, so the supply's value goes by the name vsupply
 let half = vsupply/2
 save v(xdut.rdyi) v(vdd) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen)
-tran 10n 48u 0 2n
+tran 10n 54u 0 2n
 wrdata wakevdd.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 let high = 0.9*vsupply
 meas tran t_en when v(vdd)=$&high rise=1

@@ -6,18 +6,12 @@
 .subckt wasvco_ctl RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS
 
 * sequencer reset until VDDI is valid
-* A single 0.15/8 um pull-up released the reset 0.1 us after VDDI, before the
-* ring's first ragged cycle (a 41 ns low at 0.9 us); eight in series and 216 fF
-* hold it for about 2 us at tt.
-XRS1 POR VSS RS1 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack of eight, about 60 nA at tt
-XRS2 RS1 VSS RS2 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS3 RS2 VSS RS3 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS4 RS3 VSS RS4 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS5 RS4 VSS RS5 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS6 RS5 VSS RS6 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS7 RS6 VSS RS7 VDDI sg13_lv_pmos w=0.15u l=8u              $ stack
-XRS8 RS7 VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u             $ stack
-XRC POR VSS cap_cmim w=12u l=12u                              $ 216 fF sets the delay
+* The pull-up charges a large capacitor rather than feeding a stack: a 75 fF
+* POR released the reset 0.1 us after VDDI, before the ring's first ragged
+* cycle, and a stack of eight left floating nodes that swung below VSS as VDDI
+* rose.
+XRP POR VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u               $ about 0.4 uA at tt, a few times less at slow
+XRC POR VSS cap_cmim w=32u l=32u                              $ 1.5 pF, about 2 us at tt and 6 us at slow
 XRN POR HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ empties POR while halted
 XRN1 PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.5u              $ long, so PORB switches late on the slow ramp
 XRP1 PORB POR VDDI VDDI sg13_lv_pmos w=0.3u l=0.13u          $ unit

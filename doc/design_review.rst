@@ -4,7 +4,8 @@ Design review
 The plan was read before any circuit was drawn, by readers who had no part in
 it, each looking for faults that a worked case can show. Every finding below was
 fixed in the plan without easing a requirement, and each has a bench or a run in
-this project. A finding whose bench does not exist yet is on the pending list
+this project. R20 to R24 came from a reading of the first cut's netlists,
+benches and figures once it ran at every corner. A finding whose bench does not exist yet is on the pending list
 (``signoff/pending``) and says so here.
 
 .. list-table::
@@ -139,3 +140,50 @@ this project. A finding whose bench does not exist yet is on the pending list
      - Budget at 0.66 MHz. Larger capacitors or R2's mend if the crossing run
        misses.
      - crossing runs, not run yet (pending ``crossings``)
+   * - R20
+     - The booster filling VBST from the ring's own rail pulled VDDI from 1.20 to
+       0.88 V at wake, CLKI gave a runt, and the sequencer counted it, while the
+       wake bench counted every crossing from t = 0 and printed 9.
+     - breaks the eight qualified cycles while wake_cycles passes
+     - clkgen, the booster and the doubler on their own header VDDP. The wake
+       benches count only qualified cycles (high and low times each at least a
+       quarter of the steady period) after the sequencer's release, and the
+       power-on reset holds the sequencer until the ring's first cycle has
+       passed.
+     - ``wake`` (rows wake_cycles and wake_rail, VDDI within 50 mV) and
+       ``wakevdd``; ``accept`` counts runts after the first phase (row
+       accept_runts)
+   * - R21
+     - S4's gate sits near 0.88 (Vpre + VOUT), so a precharge that follows VDD
+       puts it at 3.75 to 3.99 V at 1.32 V, while 0.9 V needs the whole VBST.
+     - breaks the stress rows or vout_vct06 at slow
+     - S4's precharge limited to about 1.7 V above VSS whatever VDD, and S4
+       stops switching while VOUT is above about 1.8 V.
+     - ``stress_run`` and ``stress_vdd`` at every corner at 1.32 V, by
+       ``make review``; ``pump06`` and ``wake`` at slow
+   * - R22
+     - The ring's frequency falls with VDDI, so the crossings (ss, 0 C, 1.32 V
+       and ff, 70 C, 0.9 V) spread f(0.5 V) over 0.500 to 1.624 MHz, wider than
+       the window.
+     - misses f_vct05 at a crossing
+     - RSET in rppd, whose spread over the corners with temperature is about
+       1.2 times against rhigh's 1.9 times, and the ring recentred.
+     - ``make crossings`` (clock05, pump06 and wake at the crossings and with
+       the passives against the transistors), recorded in doc/review_runs.rst
+   * - R23
+     - The 10 kohm bleed switched in as the source fades sinks more than an
+       ungated S4 returns, so the collapse rows pass with or without the S4
+       comparator.
+     - the evidence for R4 and R15 is blind
+     - Below 0.3 V the bleed drops to 47 kohm, under what an ungated S4
+       returns. The macro's own draw alone would need about 300 us of
+       simulation to take the reservoir to the stop.
+     - ``collapse`` by ``make review``, and once a copy with the S4
+       comparator held in its closing state (doc/review_runs.rst)
+   * - R24
+     - The OTA's 0.5/8 um load mirror gives about 2.8 mV of offset sigma, which
+       moves f/VCT at 0.3 V by 2.3%, on top of 6.41% at slow.
+     - f_linearity fails on a share of parts
+     - Load mirror of 16.8 um2 (0.6/28 um), about 1.4 mV sigma, and the lot
+       measures f at 0.3, 0.5 and 1.0 V in each sample.
+     - ``lot`` (row lot_linearity, 30 samples at slow)
