@@ -33,7 +33,28 @@ V-to-I converter and reference
   rhigh's distributed capacitance to its well makes the delay grow with R
   squared, and the model's l is per segment. RREF is about 16 Mohm now.
 - Open: BIASOK can rise while the reference current is still off its final
-  value (up to 15 times at tt during the overshoot, 0.77 times at slow).
+  value (up to 15 times at tt during the overshoot, 0.77 times at slow). With
+  the start capacitors below, BIASOK rises 0.2 us after EN at tt while the
+  reference settles for about 15 us.
+- Cancelling rhigh's -2300 ppm/K by a series resistor of positive coefficient
+  is out of reach: about 630 kohm of rsil (90,000 squares), or 13.5 times RSET
+  in rppd. RSET is now rppd alone, which spreads 1.21 times from the slow to
+  the fast corner against 1.94 times for rhigh.
+- With the rppd RSET and the first ring, f/VCT rose to 8.84% at slow. The
+  starving copies lost headroom behind the 0.5 um switches at 0.9 V, and the
+  OTA bias PBI settled slowly. Fixed with 2 um ring switches and 30 fF on PBI
+  (XCPBI), which holds it low as VDDI rises so the tail starts fully on.
+- Once the 10 fF wire load on PBIAS had gone, START settled near 0.3 V at slow
+  and RUN came 11.3 us after EN. PBIAS rose with VDDA and kept every unit off.
+  Fixed with a 10 fF MIM (XCPB) that holds PBIAS low as VDDA rises.
+- Four units in the OTA bias copy fixed PBI's start but loaded NBIAS and
+  delayed RUN by 3.4 us at slow, so that was dropped.
+- On the drawn core, RUN came 16 to 20 us after EN at slow. On the schematic
+  START rises quickly only during the reference's overshoot; with the layout's
+  wiring the reference settles first, and START then charges from XMSA less
+  XMSM, under one unit, at about 35 mV/us. The second layout pass cut START
+  from about 50 to 10 fF and the other nanoampere nets to 7 to 20 fF (RUN at
+  8.6 us), and XMSA went from one unit to two (RUN at 5.4 us).
 
 Stop comparator
 ---------------
@@ -59,6 +80,14 @@ Ring oscillator
   specification for the whole macro but with little margin left).
 - A switch at the rail with the starving device at the output gave 2.6% at tt
   and 8.5% at slow, so that arrangement was dropped.
+- The drawn ring's nodes first carried 20 to 23 fF of wiring on top of their
+  21 fF MIM, and the extracted core ran at 0.64 times the schematic's
+  frequency. The stages were folded into columns with each node's trunk on its
+  MIM, which brought the wiring to 9 to 11 fF (0.83 times the schematic).
+- In the first drawn core, VR swung 66 to 130 mV at the ring's rate and f fell
+  to 0.4 MHz: the shaper coupled 18 fF onto the PMOS bias line and CLKB 5 fF
+  onto PBIAS. Fixed by spreading the trunks and keeping empty tracks beside
+  the bias and high-impedance nets.
 
 Clock generator
 ---------------
@@ -72,7 +101,11 @@ Clock generator
 - VBST reached only 1.646 V at slow with 7.3 pF pump capacitors and a 3 pF
   reservoir. Raised to 12 pF and 6 pF, giving 1.704 V.
 - Open: the clock generator draws 3.75 uA at tt against the 1.6 uA of the plan,
-  because the doubler's gate drive alone needs about 2.8 uA from VDDI.
+  because the doubler's gate drive alone needs about 2.8 uA from VDDP.
+- Open: the clkgen bench at tt, now loaded by the doubler on a real VDDP,
+  stops with "Timestep too small" at 4.1 us (trtol 0.3: 19.7 us; with 2 ns
+  steps: 15.5 us; trtol 1 with 1 ns steps: 12.4 us). Its row vbst_slow runs at
+  slow only, where it finishes.
 - Open: when VDDI collapses with HALT still low, VBST falls only to about the
   old VDDI and waits for HALT to clear it.
 
@@ -86,15 +119,39 @@ Doubler
   was gated by the slowly rising comparator output and the driver's keeper
   dragged the capacitor top down. Fixed with a weaker keeper, a wider start
   device and S4's start delayed 10 to 30 ns after PH2.
-- Open: S4's gate reaches 3.86 V at fast and 4.05 V at ss, 0 C, 1.32 V with VCT
-  1.0 V and VOUT unloaded. The two-diode clamp from gate to bottom plate cannot
-  absorb the bootstrap charge. The 3.3 V hv limit is broken. In the whole
-  macro (stress_run, VDD 1.32 V, doc/review_runs.rst) the worst hv device, S4
-  or the hold clamp on its gate, sees 3.75 V at tt, 3.99 V at slow and 3.70 V
-  at fast.
-- Open: each bootstrap capacitor loses its whole charge at every turn-off,
-  because the gate driver is still on when the gate is pulled down. The VBST
-  current is 1.8 uA at tt.
+- S4's gate reached 3.86 V at fast and 4.05 V at ss, 0 C, 1.32 V with VCT
+  1.0 V and VOUT unloaded (3.75 / 3.99 / 3.70 V in stress_run). The bootstrap
+  capacitor was precharged to VBST, and the gate settles near VOUT plus about
+  0.9 of the precharge; a two-diode clamp cannot absorb that charge. Fixed with
+  a limited precharge rail VPRE (a current feed from VBST and a shunt stack,
+  about 1.75 V at ss, 0 C, 1.32 V, 1.46 V at tt, 1.21 V at fast, following
+  VBST at 0.9 V), an output limit that stops S4 switching, and S4's
+  bootstrap capacitor down from 0.29 to 0.18 pF (0.29 pF still reached
+  3.36 V at ss, 0 C).
+- Each bootstrap capacitor lost its whole charge at every turn-off. For S1 and
+  S3 the driver's pull started one inverter before the clamp let go; for S4
+  the clamp acted before ON4 fell and the driver's gate floated at -0.65 V.
+  Fixed with a series NMOS (XNE) on a late copy of the phase, a PMOS (XPY)
+  that lifts the driver's gate as the phase ends, and S4's clamps waiting for
+  P2D.
+- XPC's well sat on T and was forward-biased by up to 0.92 V while T refilled.
+  Fixed with a well held at the higher of T and PRE by two cross-coupled PMOS;
+  at most 0.35 V remains during T's fast moves.
+- A PMOS meant to let VPRE fall with VBST had its well on VPRE; its drain
+  junction drew 9.7 uA from VBST at fast. Removed.
+- A three-diode output limit pulled a stored 2.0 V VOUT to 1.67 V in 45 us.
+  Fixed with a current sink at the foot of the stack, about 27 nA from VOUT.
+- The limit detector's output rested at mid-rail near the limit, so the series
+  switch half-conducted and VPRE drained from 1.78 to 1.06 V. Fixed by
+  squaring it with a long-channel inverter.
+- With 1.2 pF and a feed of eight reference copies, VPRE filled at 0.11 V/us
+  and sat at 1.2 to 1.3 V at slow, so pump06 gave 0.366 V. Fixed with sixteen
+  copies and 0.5 pF.
+- Open: the output limit rests on thresholds, so VOUT stops at about 1.85 V at
+  ss, 0 C, 1.60 V at tt and 1.32 V at fast, under the 1.8 V of the port table
+  at tt and fast. A limit that falls as VPRE rises would fix it.
+- Open: the shunt of VPRE burns most of its feed at tt and fast, so the supply
+  power at tt rose from 6.57 to 7.15 uW.
 - Open: the S4 comparator is an hv common-gate pair that needs 0.6 to 0.7 V of
   supply to decide, so between about 0.35 and 0.7 V it rests open.
 
@@ -213,3 +270,29 @@ Whole macro
   0.3 (sample 10 at 779 us, with VCT near 0.238 V on the rising ramp, about
   where RUN rises again); with trtol
   0.1 all 30 run, in about 4 s each.
+
+Layout of the core
+------------------
+
+- LVS saw no resistor: Magic writes rhigh and rppd without EXTBlock and rhigh
+  without nSD. layout/fix_layers.py copies each resistor's pSD box onto
+  EXTBlock, and onto nSD for rhigh.
+- TGO.f (4 errors): Magic grows the thick-oxide marker around each hv
+  diffusion on its own, leaving 0.84 um slivers inside a guard ring. The same
+  step fills the holes of the merged marker.
+- M1.d, V1.b and M2.b (about 240 errors): the generator's vias on narrow or
+  short devices broke metal rules. Devices are drawn without the generator's
+  vias, and each pin leaves on a 0.16 um Metal1 stub with its via outside the
+  device.
+- EXTB.b (132 errors): resistor pieces at a 1 um pitch left their EXTBlock
+  0.14 um apart. A 0.3 um gap lets the implants overlap.
+- Sal.d: divider and RSET pieces of different lengths shared one ring. Each
+  resistor has its own ring.
+- The reference hung at first: RS sat on about 200 fF of trunk behind
+  16 Mohm and could not follow VDDA. XRREF's row sits directly below its PMOS
+  with a short trunk down the west edge.
+- Straps of the quiet nets crossed whole channels, because slots were counted
+  from the channel's top; they are counted outward from the row now.
+- The extracted coupling capacitors made ngspice's default solver spend 136 of
+  155 s factoring a 4 us run. core05 runs with KLU (9 s).
+

@@ -20,7 +20,7 @@ Applications" (Guilar, Amirtharajah, Hurst, Lewis, ISSCC 2009, paper 17.7, Figur
        │  ┌─────────┐            │            │        │               │
        └──┤ stopcmp ├────────────┴──── RUN ───┼──┐     │               │
  VREF ────┤ hyster. │                         │  │     │               │
-          └─────────┘  headers VDDA, VDDI     │  │     │               │
+          └─────────┘  VDDA, VDDI, VDDP       │  │     │               │
  EN ──────────────────────────────────────────┼──┼──┐  │               │
                                               ▼  ▼  ▼  │               ▼
                                          ┌──────────┐  │  ┌──────────┐  ┌─────────┐
