@@ -49,7 +49,8 @@ review: all
 	done; exit $$status
 
 # clock05, pump06 and wake at the crossings of benches/crossings.toml, one corner a target,
-# so that make -j2 crossings runs two corners at once (doc/review_runs.rst)
+# so that make -k -j2 crossings runs two corners at once and goes on past a miss
+# (doc/review_runs.rst)
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)

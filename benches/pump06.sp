@@ -1,10 +1,12 @@
 wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* longrun = 1 at the crossings with VDD at 1.32 V, where the clock is slower
-* than at the fast corner
-.param longrun=0
+* Run lengths follow VDD, for the clock is slowest at 0.9 V. At the crossings,
+* longrun = 1 (1.32 V, slow clock) and shortrun = 1 (0.9 V, fast clock) pick
+* the lengths of the other supply.
+.param longrun=0 shortrun=0
 .csparam longrun={longrun}
+.csparam shortrun={shortrun}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VOUT and the supply are taken over cycles 8 to 12 after the
@@ -36,17 +38,20 @@ set num_threads=1
 let half = vdd/2
 save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
 
-* run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
-* clock periods after the last edge that it measures at its corner
-let tstop = 46e-6
+* run length by supply; each run ends about one to two clock periods after the
+* last edge that it measures at its corner
+let tstop = 36e-6
 if vdd > 1.0
   let tstop = 28e-6
 end
 if vdd > 1.25
-  let tstop = 22e-6
+  let tstop = 25e-6
 end
 if longrun > 0
   let tstop = 30e-6
+end
+if shortrun > 0
+  let tstop = 28e-6
 end
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

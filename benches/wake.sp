@@ -1,13 +1,15 @@
 wasvco wake-up at VCT 0.3 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* longrun = 1 at the crossings with VDD at 1.32 V, where the clock is slower
-* than at the fast corner
-.param longrun=0
+* Run lengths follow VDD, for the clock is slowest at 0.9 V. At the crossings,
+* longrun = 1 (1.32 V, slow clock) and shortrun = 1 (0.9 V, fast clock) pick
+* the lengths of the other supply.
+.param longrun=0 shortrun=0
 .csparam longrun={longrun}
+.csparam shortrun={shortrun}
 .option trtol=0.3
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT is taken over the sixth cycle after the first phase. Ring
+* whole macro). VOUT is taken over the fourth cycle after the first phase. Ring
 * cycles are counted by the post script, qualified cycles only.
 
 * SUPPLY AND INPUTS
@@ -52,17 +54,20 @@ set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
 
-* run length by supply: the clock is slowest at 0.9 V; each run ends about one to two
-* clock periods after the last edge that it measures at its corner
-let tstop = 50e-6
+* run length by supply; each run ends about one to two clock periods after the
+* last edge that it measures at its corner
+let tstop = 42e-6
 if vdd > 1.0
-  let tstop = 35e-6
+  let tstop = 30e-6
 end
 if vdd > 1.25
   let tstop = 28e-6
 end
 if longrun > 0
-  let tstop = 35e-6
+  let tstop = 33e-6
+end
+if shortrun > 0
+  let tstop = 30e-6
 end
 if worst > 0
   tran 10n $&tstop 0 2n uic
@@ -80,8 +85,8 @@ meas tran vddi_max max v(xdut.vddi) from=$&t_release to=$&tstop
 meas tran vddi_min min v(xdut.vddi) from=$&t_release to=$&tstop
 let vddi_pp_mv = (vddi_max - vddi_min)*1e3
 
-meas tran t_from when v(xdut.clki)=$&half rise=5 td=$&t_phase
-meas tran t_to when v(xdut.clki)=$&half rise=6 td=$&t_phase
+meas tran t_from when v(xdut.clki)=$&half rise=3 td=$&t_phase
+meas tran t_to when v(xdut.clki)=$&half rise=4 td=$&t_phase
 meas tran vout_v avg v(vout) from=$&t_from to=$&t_to
 print t_us
 print vddi_pp_mv

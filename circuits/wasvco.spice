@@ -6,12 +6,13 @@
 .subckt wasvco_ctl RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS
 
 * sequencer reset until VDDI is valid
-* The pull-up charges a large capacitor rather than feeding a stack: a 75 fF
-* POR released the reset 0.1 us after VDDI, before the ring's first ragged
-* cycle, and a stack of eight left floating nodes that swung below VSS as VDDI
-* rose.
-XRP POR VSS VDDI VDDI sg13_lv_pmos w=0.15u l=8u               $ about 0.4 uA at tt, a few times less at slow
-XRC POR VSS cap_cmim w=32u l=32u                              $ 1.5 pF, about 2 us at tt and 6 us at slow
+* POR charges through a resistor, so its delay does not follow VDD. A PMOS
+* pull-up released the reset 0.1 us after VDDI with 75 fF, before the ring's
+* first ragged cycle; a stack of eight PMOS left floating nodes that swung
+* below VSS as VDDI rose; a single PMOS on 1.5 pF gave 1.1 us at ss, 0 C and
+* 1.32 V, too short, and several times that at 0.9 V.
+XRR VDDI POR VSS rhigh w=0.5u l=100u b=33                     $ 10 Mohm, 6.8 to 13 Mohm over the corners
+XRC POR VSS cap_cmim w=14u l=14u                              $ 294 fF, about 2 us to VDDI/2 at tt, 2.7 us at wcs
 XRN POR HALT VSS VSS sg13_lv_nmos w=0.3u l=0.13u             $ empties POR while halted
 XRN1 PORB POR VSS VSS sg13_lv_nmos w=0.3u l=0.5u              $ long, so PORB switches late on the slow ramp
 XRP1 PORB POR VDDI VDDI sg13_lv_pmos w=0.3u l=0.13u          $ unit
