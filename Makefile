@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 .PHONY: all sequencer check signoff test accept-plot review crossings s4-held clean
 
-all: sequencer
+all: sequencer layout
 
 # SEQUENCER
 sequencer: build/wake_seq.spice
