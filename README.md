@@ -9,6 +9,13 @@ leakage, once the source collapses. The technique follows the energy-aware VCO o
 "An Energy-Aware Multiple-Input Power Supply with Charge Recovery for Energy Harvesting
 Applications" (Guilar, Amirtharajah, Hurst, Lewis, ISSCC 2009, paper 17.7, Figure 17.7.1).
 
+Three rails come from VDD through hv PMOS headers (circuits/rails.spice). VDDA is on with EN
+and feeds the reference and the stop comparator. VDDI and VDDP are on only while EN and RUN are
+high: VDDI feeds the V-to-I converter, the ring and the sequencer, and VDDP the clock generator,
+the gate-drive booster and the doubler, so the booster's charge steps stay off the ring's rail.
+RSET is rppd, whose spread over the corners is about 1.2 times against 1.9 times for rhigh, so
+the clock holds its window at the crossings of supply, process and temperature.
+
 ```
  VCT ──┬──────────────────────────────────────────────┬───────────────┐
        │                         core                  │               │
