@@ -47,10 +47,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.data)
 
-    time, clock, pin = read_wrdata(path, ["time", args.clock, args.pin])
+    columns = ["time", args.clock, args.pin] + ([args.phase] if args.phase else [])
+    time, clock, pin, *phase = read_wrdata(path, columns)
     level = 0.5 * (clock.max() + clock.min())
     if args.phase:
-        (phase,) = read_wrdata(path, [args.phase])
+        (phase,) = phase
         t_phase = first_rise(time, phase, 0.5 * (phase.max() + phase.min()))
         count, where = runts_after(time, clock, level, t_phase)
         print(f"runts = {count}")
