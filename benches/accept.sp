@@ -1,7 +1,7 @@
 wasvco acceptance ramp, VCT 0.3 to 1.0 V through 10 kohm
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The 10 kohm and 1 nF source lags the ramp by about 0.3 V, so the
 * source runs to 1.25 V for the pin to pass 1.0 V; each cycle's frequency is

@@ -1,13 +1,11 @@
 wasvco clock at VCT 0.5 V, doubler running
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. At the crossings,
-* longrun = 1 (1.32 V, slow clock) and shortrun = 1 (0.9 V, fast clock) pick
-* the lengths of the other supply.
-.param longrun=0 shortrun=0
-.csparam longrun={longrun}
-.csparam shortrun={shortrun}
-.option trtol=0.3
+* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
+* clock is slower or faster than its supply suggests sets runscale.
+.param runscale=1
+.csparam runscale={runscale}
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The frequency is taken over four cycles from the second rising
 * CLK edge after the first doubler phase, so the doubler runs at every corner.
@@ -38,19 +36,14 @@ save v(clk) v(vct) v(vout) v(xdut.ph1)
 
 * run length by supply; each run ends about one to two clock periods after the
 * last edge that it measures at its corner
-let tstop = 38e-6
+let tstop = 29e-6
 if vdd > 1.0
   let tstop = 25e-6
 end
 if vdd > 1.25
-  let tstop = 23e-6
+  let tstop = 24e-6
 end
-if longrun > 0
-  let tstop = 28e-6
-end
-if shortrun > 0
-  let tstop = 25e-6
-end
+let tstop = tstop*runscale
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
 meas tran t_from when v(clk)=$&half rise=2 td=$&t_phase

@@ -1,7 +1,7 @@
 wasvco source collapse with VOUT stored, VCT through a diode
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The source, behind the rectifier's Schottky diode, holds VCT near
 * 0.6 V (vsource 0.76 V, VOUT stored at 1.1 V) or 1.0 V (vsource 1.16 V, VOUT at

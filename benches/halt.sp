@@ -1,7 +1,7 @@
 wasvco supply current halted with EN high and the source dark
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The source runs the macro for a few cycles and then goes dark.
 

@@ -2,16 +2,17 @@ wasvco frequency against VCT in eight steps, core with the clock generator as lo
 .include circuits/core.spice
 .include circuits/rails.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
 * ring's edges (doc/failures.rst, whole macro). Each step is measured from 2 us
-* after it, over about three periods of the slow corner's clock (2.6 us / VCT in V);
-* the first waits for the ring's first long cycle at slow.
+* after it, over about three periods of the slowest corner's clock (2.6 us / VCT
+* in V). The first step waits for the ring to start at slow and holds four periods
+* of the fast corner, whose drawn core is the slowest at 0.3 V.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VSRC src 0 pwl(0 0.3 15u 0.3 15.1u 0.4 24u 0.4 24.1u 0.5 31.2u 0.5 31.3u 0.6 37.5u 0.6 37.6u 0.7
-+ 43.2u 0.7 43.3u 0.8 48.5u 0.8 48.6u 0.9 53.4u 0.9 53.5u 1.0 58u 1.0)
+VSRC src 0 pwl(0 0.3 18u 0.3 18.1u 0.4 27u 0.4 27.1u 0.5 34.2u 0.5 34.3u 0.6 40.5u 0.6 40.6u 0.7
++ 46.2u 0.7 46.3u 0.8 51.5u 0.8 51.6u 0.9 56.4u 0.9 56.5u 1.0 61u 1.0)
 RSRC src vct 1k
 CRES vct 0 1n
 VEN enx 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -34,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vct)
-tran 10n 58u 0 2n
+tran 10n 61u 0 2n
 wrdata linearity.txt v(clk) v(vct)
 .endc
 .end

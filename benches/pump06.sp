@@ -1,18 +1,16 @@
 wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. At the crossings,
-* longrun = 1 (1.32 V, slow clock) and shortrun = 1 (0.9 V, fast clock) pick
-* the lengths of the other supply.
-.param longrun=0 shortrun=0
-.csparam longrun={longrun}
-.csparam shortrun={shortrun}
-.option trtol=0.3
+* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
+* clock is slower or faster than its supply suggests sets runscale.
+.param runscale=1
+.csparam runscale={runscale}
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT and the supply are taken over cycles 8 to 12 after the
-* first doubler phase. VOUT is still rising there (its mean over cycles 4 to 8
-* was 40 to 100 mV below that over 8 to 12 in the corner runs), so its minimum
-* reads low, on the safe side of the limit.
+* whole macro). VOUT and the supply are taken over cycles 8 to 10 after the
+* first doubler phase. VOUT is still rising there (its minimum sits at the start
+* of the window, and its mean over cycles 4 to 8 was up to 60 mV lower at slow),
+* so the minimum reads low, on the safe side of the limit.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -40,23 +38,18 @@ save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
 
 * run length by supply; each run ends about one to two clock periods after the
 * last edge that it measures at its corner
-let tstop = 36e-6
+let tstop = 29e-6
 if vdd > 1.0
-  let tstop = 28e-6
+  let tstop = 26.5e-6
 end
 if vdd > 1.25
-  let tstop = 25e-6
+  let tstop = 24.5e-6
 end
-if longrun > 0
-  let tstop = 30e-6
-end
-if shortrun > 0
-  let tstop = 28e-6
-end
+let tstop = tstop*runscale
 tran 10n $&tstop 0 2n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
 meas tran t_from when v(clk)=$&half rise=8 td=$&t_phase
-meas tran t_to when v(clk)=$&half rise=12 td=$&t_phase
+meas tran t_to when v(clk)=$&half rise=10 td=$&t_phase
 meas tran t_prior when v(clk)=$&half rise=4 td=$&t_phase
 meas tran vout_prior_v avg v(vout) from=$&t_prior to=$&t_from
 meas tran vout_v min v(vout) from=$&t_from to=$&t_to
@@ -67,7 +60,7 @@ meas tran vct_v avg v(vct) from=$&t_from to=$&t_to
 let p_uw = -idd*vdd*1e6
 let iin_ua = -isrc*1e6
 let eff_pct = 100*vout_mean_v*2e-6/(vct_v*(-isrc))
-let f_mhz = 4/(t_to - t_from)/1e6
+let f_mhz = 2/(t_to - t_from)/1e6
 let t_phase_us = t_phase*1e6
 print vout_v
 print vout_mean_v

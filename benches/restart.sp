@@ -1,7 +1,7 @@
 wasvco restart from halt at VCT 0.3 V with VOUT stored at 0.7 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). A bench switch stores 0.7 V on VOUT and opens before EN rises,
 * because a transient operating point does not keep an .ic. The source reaches

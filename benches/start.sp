@@ -2,7 +2,7 @@ wasvco ring start-up after EN at VCT 0.3 V
 .include circuits/core.spice
 .include circuits/rails.spice
 .csparam vdd={vdd}
-.option trtol=0.3
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
 * ring's edges (doc/failures.rst, whole macro).
 

@@ -1,6 +1,6 @@
 wasvco terminal voltages at VDD 1.32 V, EN rising at VCT 1.0 V into an empty VOUT, then EN falling
 .include circuits/wasvco.spice
-.option interp trtol=0.3
+.option interp trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). The unloaded VOUT climbs toward 2 VCT and stops at the
 * doubler's output limit, where S4 stops switching.

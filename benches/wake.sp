@@ -1,13 +1,11 @@
 wasvco wake-up at VCT 0.3 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. At the crossings,
-* longrun = 1 (1.32 V, slow clock) and shortrun = 1 (0.9 V, fast clock) pick
-* the lengths of the other supply.
-.param longrun=0 shortrun=0
-.csparam longrun={longrun}
-.csparam shortrun={shortrun}
-.option trtol=0.3
+* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
+* clock is slower or faster than its supply suggests sets runscale.
+.param runscale=1
+.csparam runscale={runscale}
+.option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VOUT is taken over the fourth cycle after the first phase. Ring
 * cycles are counted by the post script, qualified cycles only.
@@ -56,19 +54,14 @@ save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vo
 
 * run length by supply; each run ends about one to two clock periods after the
 * last edge that it measures at its corner
-let tstop = 42e-6
+let tstop = 35e-6
 if vdd > 1.0
-  let tstop = 30e-6
+  let tstop = 32.5e-6
 end
 if vdd > 1.25
-  let tstop = 28e-6
+  let tstop = 31e-6
 end
-if longrun > 0
-  let tstop = 33e-6
-end
-if shortrun > 0
-  let tstop = 30e-6
-end
+let tstop = tstop*runscale
 if worst > 0
   tran 10n $&tstop 0 2n uic
 else

@@ -296,3 +296,29 @@ Layout of the core
 - The extracted coupling capacitors made ngspice's default solver spend 136 of
   155 s factoring a 4 us run. core05 runs with KLU (9 s).
 
+
+Whole macro on the drawn core
+-----------------------------
+
+- pump06 at slow ran 36 us, a length set before the power-on reset and the
+  recentred clock moved its first phase. Its last measured edge came at
+  23.4 us, and the run took 13.9 minutes with four runs sharing the machine, so
+  it passed in one CI run and timed out at 15 minutes in another. The window is
+  now cycles 8 to 10 after the first phase, whose minimum is the same as that
+  over 8 to 12 because VOUT is still rising, and each deck's run length ends
+  about two microseconds after its last edge at its corner. A corner whose
+  clock is slower or faster than its supply suggests scales the length
+  (runscale, benches/crossings.toml).
+- Lowering reltol from 1e-4 to 1e-3 to speed pump06 up stopped the run at
+  slow with "Timestep too small" at 6.5 us, so reltol stays at 1e-4.
+- On the drawn core, the linearity bench at fast found only two CLK edges in
+  its 9 to 15 us window at VCT 0.3 V: the drawn core runs at 0.45 MHz there.
+  The first step now holds 0.3 V to 18 us and is measured from 9 to 18 us, and
+  the later steps follow 3 us later.
+- On the drawn core, wake_vout03 reads 0.296 V at fast, under its 0.3 V. The
+  clock at VCT 0.3 V runs at 0.44 MHz there, so VOUT has risen less by the
+  fourth cycle after the first phase. Open (signoff/pending).
+- With every whole-macro bench on the drawn core, CI's estimate rose to about
+  126 core-minutes against its budget of 120. The halt and clkgen benches,
+  which serve only the project's own rows halt_idd and vbst_slow, moved to
+  ``make review``.
