@@ -1,7 +1,7 @@
 wasvco wake-up at VCT 0.3 V with VDD rising while EN is high
 .include circuits/wasvco.spice
 .csparam vsupply={vdd}
-.option trtol=0.1
+.option trtol=0.1 klu
 * trtol and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). With trtol 0.3 the slow run stopped with 'Timestep too small'
 * at 14.6 us, as VDD rose; with 0.1 it ran. Ring cycles are counted by the post

@@ -18,6 +18,7 @@ def main(argv=None):
     parser.add_argument("run", help="folder of one accept run (holds accept.txt)")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--from-us", type=float, default=2.0)
+    parser.add_argument("--netlist", default="drawn core", help="what the core was simulated from, for the title")
     args = parser.parse_args(argv)
 
     time, clock, pin = read_wrdata(os.path.join(args.run, "accept.txt"), ["time", "v(clk)", "v(vct)"])
@@ -42,7 +43,7 @@ def main(argv=None):
     bottom.set_xlabel(label)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    top.set_title(f"signoff sim accept --corner {os.path.basename(os.path.normpath(args.run))}, schematic")
+    top.set_title(f"signoff sim accept --corner {os.path.basename(os.path.normpath(args.run))}, {args.netlist}")
     figure.tight_layout()
     figure.savefig(args.output, dpi=100)
     return 0

@@ -39,48 +39,60 @@ the clock holds its window at the crossings of supply, process and temperature.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). Rows marked
-`signoff run` come from the CI run of commit 6c8ec5d on 2026-12-23 (`.ci/run` on a clean clone:
-798 s of wall time, 90.5 core-minutes of processor time, verdict SIGNOFF OPEN), which gave the
-same figures as the single-bench runs (`signoff sim signoff/wasvco.toml BENCH`) made while
-designing. The whole macro simulates with the bench settings of doc/failures.rst (whole macro).
-Rows marked `make review` are not run in CI, whose budget is 120 core-minutes: they come from
-the runs of 2026-12-23 recorded in doc/review_runs.rst, and stand in `signoff/pending` with
-those figures.
+The core (V-to-I converter, reference, ring and stop comparator) is drawn by `layout/core.tcl`.
+Every whole-macro bench simulates its extracted netlist with the other blocks as transistors,
+and the table gives those figures beside the ones of the core's schematic. The drawn core runs
+the clock at about 0.86 times the schematic's frequency, mostly through the wiring of the ring's
+stage nodes.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| accept_tracking | at most 8% | 3.12% (26 cycles, VCT 0.33 to 1.00 V) | | | `signoff run`, bench accept |
-| f_vct05 | 0.5 to 1.6 MHz | 0.774 MHz | 0.676 MHz | 1.107 MHz | `signoff run`, bench clock05 (doubler running) |
-| f_linearity | at most 8% | 0.64% | 6.41% | 1.16% | `signoff run`, bench linearity (core and clock generator) |
-| vout_vct06 | at least 0.95 V | 1.016 V | 0.992 V | 1.046 V | `signoff run`, bench pump06 (minimum over cycles 8 to 12 after the first phase) |
-| power | at most 10 uW | 6.57 uW | | | `signoff run`, bench pump06 |
-| idd_off, EN low | at most 100 nA | | | 0.33 nA | `signoff run`, bench off |
-| wake | at most 40 us | 13.83 us | 24.79 us | 10.85 us | `signoff run`, bench wake |
-| lot_frequency (30 samples) | at most 40% | | 32.9% (sample 14), f 0.538 to 0.912 MHz | | `signoff run`, bench lot |
-| lot_stop, lot_restart (30 samples) | at least 0.200 V, at most 0.250 V | | stop 0.2069 V or above, restart 0.2422 V or below | | `signoff run`, bench stop |
-| loop_margin | at least 45 deg | 53.6 deg | 56.6 deg | 49.9 deg | `signoff run`, bench loop |
-| ring_start | at most 10 us | 0.54 us | 4.17 us | 0.30 us | `signoff run`, bench start (core) |
-| model_agreement, sequencer rows | specification | open | open | open | not built yet |
-| wake_cycles (own) | at least 8 | 9 | 9 | 9 | `signoff run`, bench wake |
-| wake_vout03 (own) | at least 0.3 V | 0.389 V | 0.353 V | 0.429 V | `signoff run`, bench wake |
-| halt_idd (own) | at most 100 nA | | | 53.1 nA | `signoff run`, bench halt |
-| vbst_slow (own) | at least 1.7 V | | 1.704 V | | `signoff run`, bench clkgen |
-| wakevdd_time, wakevdd_cycles (own) | at most 40 us, at least 8 | 11.51 us, 9 | 24.59 us, 9 | 4.63 us, 9 | `make review`, bench wakevdd |
-| collapse_back, collapse_run (own) | at most 0.1 nC, RUN falls | 0.0089 nC, fell | 0.0094 nC, fell | 0.0152 nC, fell | `make review`, bench collapse |
-| collapse_high_back, collapse_high_run (own) | at most 0.1 nC, RUN falls | | 0.0180 nC, fell | | `make review`, bench collapse_high |
-| restart_back (own) | at most 0.1 nC | | 0.00006 nC | | `make review`, bench restart |
-| stress_run_hv, stress_vdd_hv (own) | at most 3.3 V | 3.75 V, missed | 3.99 V, missed | 3.70 V, missed (stress_vdd: not finished in 15 minutes) | `make review`, benches stress_run, stress_vdd |
-| stress_run_lv, stress_vdd_lv (own) | at most 1.65 V | 1.53 V | 1.62 V | 1.50 V (stress_vdd: not finished) | `make review`, benches stress_run, stress_vdd |
-| ring_tracking, ring_start_block (own, ring alone) | at most 8%, at most 6 us | 0.44%, 4.01 us | 5.00%, 3.74 us | 0.43%, 3.96 us | `make review`, bench ring |
-| doubler_vout, doubler_gate (own, doubler alone) | at least 0.95 V, at most 3.3 V | 1.017 V, 2.95 V | 0.967 V, 2.56 V | 1.049 V, 3.04 V | `make review`, bench doubler |
-| doubler_back, doubler_back_high (own, doubler alone) | at most 0.1 nC | 0.021, 0.028 nC | 0.013, 0.022 nC | 0.064, 0.064 nC | `make review`, bench doubler_back |
+Runs named in the table:
 
-doc/accept_tt.png plots f and f/VCT against the pin voltage from the `signoff sim` accept run
-at tt of 2026-12-23 (made by `make accept-plot`). Two cycles at 0.27 V, as the doubler starts,
-read about 17 MHz: CLK gave a double edge there, which is open (doc/failures.rst, whole macro).
+- **drawn**: `signoff sim signoff/wasvco.toml BENCH` of 2026-12-23 with the benches of commit
+  e77f23b, eight runs sharing the machine's eight cores.
+- **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
+  still simulated from its schematic. pump06 at slow timed out there, so its figure comes from
+  a `signoff sim` run of the same deck on commit e0559f5.
+- **blocks**: rows whose benches take the blocks alone (vtoi, ring, stopcmp, clkgen) have one
+  figure, from the CI run of fe51a4a.
+
+| row | limit | tt (drawn / schematic) | slow (drawn / schematic) | fast (drawn / schematic) |
+|---|---|---|---|---|
+| f_vct05 | 0.5 to 1.6 MHz | 0.704 / 0.814 MHz | 0.840 / 0.962 MHz | 0.730 / 0.846 MHz |
+| f_linearity | at most 8% | 1.22 / 0.72% | 2.02 / 4.18% | 1.19 / 1.84% |
+| vout_vct06 | at least 0.95 V | 0.998 / 1.019 V | 1.023 / 1.007 V | 0.979 / 1.002 V |
+| power | at most 10 uW | 6.77 / 7.16 uW | | |
+| accept_tracking, accept_runts | at most 8%, none | 2.33%, 0 / 7.63%, 0 | | |
+| idd_off | at most 100 nA | | | 0.48 / 0.48 nA |
+| wake | at most 40 us | 19.89 / 17.09 us | 24.18 / 18.05 us | 18.74 / 16.37 us |
+| wake_cycles (own) | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 |
+| wake_rail (own) | at most 50 mV | 14.8 / 14.4 mV | 8.7 / 7.8 mV | 24.2 / 29.4 mV |
+| wake_vout03 (own) | at least 0.3 V | 0.313 / 0.332 V | 0.356 / 0.372 V | **0.296** / 0.321 V |
+| ring_start | at most 10 us | 0.30 / 0.22 us | 5.77 / 2.28 us | 0.10 / 0.10 us |
+| halt_idd (own) | at most 100 nA | | | 52.7 / 52.7 nA |
+| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.711 MHz | 0.852 MHz | 0.744 MHz |
+| loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
+| lot_frequency (blocks, 30 samples) | at most 40% | | 23.5% (sample 9) | |
+| lot_linearity (blocks, 30 samples) | at most 8% | | 7.74% (sample 9) | |
+| lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2063 V, 0.2419 V | |
+| vbst_slow (own, blocks) | at least 1.7 V | | 1.722 V | |
+
+wake_vout03 at fast on the drawn core is the one miss, and it stands in `signoff/pending`. The
+power row is taken at tt alone. core_f05 comes from `signoff run signoff/core.toml` in the CI run
+of fe51a4a, which also gave zero DRC errors in the kit's KLayout deck and an LVS match. The rows
+of `make review` (stress, collapse, restart, wake from VDD and from the worst power-up state, the
+blocks alone, halt and the booster) are not run in CI, whose budget is 120 core-minutes. They
+stand in `signoff/pending`, and doc/review_runs.rst gives their last figures, with the runs at
+the crossings of supply, process and temperature.
+
+doc/accept_tt.png plots f and f/VCT against the pin voltage from the drawn-core accept run at tt
+named above (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`; `make accept-plot`
+reruns it).
 
 ![f against VCT, acceptance ramp at tt](doc/accept_tt.png)
+
+The drawn core, 41921 um2, from the GDS that `make layout` builds (picture by `make layout-plot`):
+
+![the drawn core](doc/core_layout.png)
 
 ## Use
 
@@ -91,14 +103,16 @@ make accept-plot    # acceptance ramp at typical, plots f against VCT into doc/a
 make check          # builds from source, runs signoff on every configuration, runs the tests
 ```
 
-The acceptance bench takes about 10 to 13 minutes of one core. `make review` runs the benches
-that CI leaves out (benches/review.toml, doc/review_runs.rst); it takes over an hour of wall
-time.
+The acceptance bench takes about 12 minutes of one core. `make review` runs the benches that CI
+leaves out (benches/review.toml), `make crossings` runs clock05, pump06 and wake at the four
+crossings of benches/crossings.toml, and `make s4-held` runs the collapse bench on a copy whose
+S4 comparator is held closing (doc/review_runs.rst). Each takes over half an hour of wall time.
 
-`make check` is the test command that CI runs (`.ci/run`). It needs ngspice, Yosys, the IHP
-SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool.
+`make check` is the test command that CI runs (`.ci/run`). It needs ngspice, Yosys, Magic,
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool.
 signoff runs every bench of `signoff/wasvco.toml` at the typical, slow and fast corners and holds
-each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed
+each figure to the specification, and `signoff/core.toml` checks the drawn core alone (DRC,
+LVS, core_f05 on the extracted netlist). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which
 CI prints with its reasons.
 
@@ -108,8 +122,9 @@ CI prints with its reasons.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, with core.spice and wasvco.spice as the levels above |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| layout/ | the Magic script that draws the core, its GDS layer fix-up and its picture |
 | benches/ | ngspice testbenches, one per row of the specification or of our own review, and review.toml for those run outside CI |
 | wasvco/ | measurements on simulation output, the lot runner and the sequencer's SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the failure notes, the review runs and plots |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code, planted faults and the review copy's patch (tests/cases/) |
