@@ -53,13 +53,17 @@ VHOLD hold 0 pwl(0 1 0.3u 1 0.4u 0)
 SSTORE store vout hold 0 storeswitch
 .model storeswitch sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
+* The operating point fails with the extracted core at tt and slow, and so does
+* the transient fallback, so the run starts from uic with VCT and VOUT set here.
+.ic v(vct)={vsource} v(vout)={vstored}
+
 .control
 set num_threads=1
 let half = vdd/2
 let low = vdd/10
 save v(vct) v(vout) v(xdut.run) v(xdut.ph1) i(VAM)
 stop when time > $&tfade when v(xdut.run) < $&low
-tran 10n 60u 0 2n
+tran 10n 60u 0 2n uic
 let tend = time[length(time)-1]
 
 * charge returned through the VCT pin once the source fades, to the run's end

@@ -31,11 +31,15 @@ VHOLD hold 0 pwl(0 1 0.5u 1 0.6u 0)
 SSTORE store vout hold 0 storeswitch
 .model storeswitch sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
+* The operating point fails with the extracted core, and so does the transient
+* fallback, so the run starts from uic with VCT and VOUT set here.
+.ic v(vct)=0.1 v(vout)=0.7
+
 .control
 set num_threads=1
 let half = vdd/2
 save v(vct) v(vout) v(xdut.ph1) v(xdut.run) i(VAM)
-tran 10n 56u 0 2n
+tran 10n 56u 0 2n uic
 let back = -i(VAM) * (i(VAM) lt 0)
 meas tran qback integ back from=6u to=56u
 meas tran t_phase when v(xdut.ph1)=$&half rise=1

@@ -139,7 +139,8 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - misses vout_vct06 at a crossing
      - Budget at 0.66 MHz. Larger capacitors or R2's mend if the crossing run
        misses.
-     - crossing runs, not run yet (pending ``crossings``)
+     - ``make crossings``, recorded in doc/review_runs.rst: VOUT 0.983 V at
+       ss, 0 C, 1.32 V with wcs passives on the drawn core
    * - R20
      - The booster filling VBST from the ring's own rail pulled VDDI from 1.20 to
        0.88 V at wake, CLKI gave a runt, and the sequencer counted it, while the

@@ -322,3 +322,13 @@ Whole macro on the drawn core
   126 core-minutes against its budget of 120. The halt and clkgen benches,
   which serve only the project's own rows halt_idd and vbst_slow, moved to
   ``make review``.
+- The operating point of the whole macro with the drawn core failed in the
+  collapse and restart benches (gmin and source stepping and the transient
+  fallback, and a run with VDD ramped from 0). Both decks now start with tran
+  uic and .ic on VCT and VOUT.
+- In the collapse runs on the drawn core, RUN falls 15 to 26 us later than on
+  the schematic, with VCT at 0.165 to 0.184 V by then, so collapse_high at slow
+  does not finish inside 15 minutes. Open (signoff/pending, collapse_drawn).
+- The crossing runs at ff_hot_wcs ended before their last measured edges with
+  runscale 1.2 (first phases at 18.0, 16.1 and 29.2 us in clock05, pump06 and
+  wake). It is 1.4 now.

@@ -1,20 +1,24 @@
 Review runs outside CI
 ======================
 
-CI has a budget of 120 core-minutes, and the benches of the locked rows with
-clkgen and halt take most of it. The benches below answer findings of the
-design review (doc/design_review.rst) or check one block alone, and are run by
-``make review``: each through ``signoff sim benches/review.toml BENCH`` at every
-corner that its rows name. Their rows stay in ``signoff/wasvco.toml``; CI does
-not run their benches, so it lists them in ``signoff/pending`` with the figures
-below, met or not.
+CI has a budget of 120 core-minutes, and the benches of the locked rows take
+most of it. The benches below answer findings of the design review
+(doc/design_review.rst), check one block alone, or were moved out of CI for its
+budget (halt and clkgen). They are run by ``make review``, each through
+``signoff sim benches/review.toml BENCH`` at every corner that its rows name.
+Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so
+it lists them in ``signoff/pending`` with the figures below, met or not.
 
-The figures below come from the schematic, in runs of 2026-12-23, one
-``signoff sim`` call for each bench, with the decks of commit f10b746; collapse
-and collapse_high with the decks of the commit that adds this sentence, which
-end the run once RUN has fallen. Time is the wall time of each corner's run
-while four to ten runs shared the machine's eight cores, so about one core's
-time or more.
+The figures come from runs of 2026-12-23 with the decks of commit 22cd06e, and
+with collapse.sp and restart.sp as in the commit that adds this text. In every
+whole-macro bench the core (vtoi, ring and stopcmp) was its extracted layout
+(build/core.gds), and the other blocks were schematics. Each bench and corner
+was one ``signoff sim`` call. Time is the wall time of the call while up to
+six of these runs and two runs of another job shared the machine's eight
+cores, so about one core's time.
+
+Review benches
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -27,60 +31,154 @@ time or more.
      - time, s
    * - wakevdd
      - R14
-     - VDD at 90% to the first phase 11.51 / 24.59 / 4.63 us; 9 / 9 / 9 ring
+     - VDD at 90% to the first phase 19.46 / 23.02 / 14.60 us; 8 / 8 / 8 ring
        cycles before it
      - wakevdd_time, wakevdd_cycles: met
-     - 372 / 225 / 531
+     - 588 / 603 / 648
+   * - wakeworst
+     - R14
+     - EN to the first phase 20.98 / 24.38 / 19.44 us; 8 / 8 / 8 ring cycles;
+       VOUT 0.313 / 0.357 / 0.297 V over the fourth cycle after the phase
+     - wakeworst_time, wakeworst_cycles: met
+     - 283 / 309 / 300
    * - restart
      - R16
-     - slow only: 5.7e-5 nC pushed back into VCT over 6 to 56 us; first phase
-       at 39.7 us, VCT 0.293 V and VOUT 0.689 V at the end
+     - slow only: 1.9e-4 nC pushed back into VCT over 6 to 56 us; first phase
+       at 38.7 us, VCT 0.293 V and VOUT 0.689 V at the end
      - restart_back: met
-     - 378
+     - 448
    * - collapse
      - R4
-     - 0.0089 / 0.0094 / 0.0152 nC pushed back; RUN fell at every corner, the
-       run ending at 25.9 / 32.2 / 23.2 us; VCT 0.605 / 0.577 / 0.679 V before
-       the fade
+     - 0.0103 / 0.0096 / 0.0129 nC pushed back; RUN fell at every corner, the
+       run ending at 43.3 / 58.1 / 38.9 us; first phase at 11.1 / 15.8 /
+       8.8 us; VCT 0.679 / 0.608 / 0.693 V before the fade
      - collapse_back, collapse_run: met
-     - 427 / 481 / 629
+     - 631 / 845 / 552
    * - collapse_high
      - R15
-     - slow only: 0.0180 nC pushed back; RUN fell, the run ending at 37.5 us;
-       VCT 0.973 V and VOUT 1.996 V before the fade
-     - collapse_high_back, collapse_high_run: met
-     - 744
+     - slow only: not finished within 15 minutes
+     - collapse_high_back, collapse_high_run: not measured
+     - over 900
    * - stress_run
      - R12, R18
-     - worst hv device 3.75 / 3.99 / 3.70 V (S4's gate hold clamp at tt, S4
-       at slow and fast); worst LV device 1.53 / 1.62 / 1.50 V
-     - stress_run_hv: missed; stress_run_lv: met
-     - 426 / 347 / 651
+     - worst hv device 3.06 / 3.18 / 2.98 V; worst LV device 1.53 / 1.62 /
+       1.46 V
+     - stress_run_hv, stress_run_lv: met
+     - 427 / 376 / 449
    * - stress_vdd
      - R17, R18
-     - worst hv device 3.75 / 3.99 V at tt and slow; worst LV device 1.53 /
-       1.62 V; fast: see below
-     - stress_vdd_hv: missed; stress_vdd_lv: met at tt and slow
-     - 623 / 473 / over 900
+     - worst hv device 3.07 / 3.18 / 2.97 V; worst LV device 1.53 / 1.62 /
+       1.46 V
+     - stress_vdd_hv, stress_vdd_lv: met
+     - 478 / 431 / 351
+   * - halt
+     - own row
+     - fast only: 52.7 nA from VDD with EN high and VCT at 0
+     - halt_idd: met
+     - 206
+   * - clkgen
+     - own row
+     - slow only: VBST at least 1.722 V under the switches' load
+     - vbst_slow: met
+     - 148
    * - ring
      - block
-     - f/IRING deviation 0.44 / 5.00 / 0.43%; start 4.01 / 3.74 / 3.96 us
+     - f/IRING deviation 0.04 / 1.84 / 0.34%; start 4.01 / 3.47 / 4.13 us
      - ring_tracking, ring_start_block: met
-     - 133 / 130 / 127
+     - 114 / 130 / 102
    * - doubler
      - block
-     - VOUT minimum 1.017 / 0.967 / 1.049 V; highest gate 2.95 / 2.56 / 3.04 V
+     - VOUT minimum 1.014 / 0.967 / 1.034 V; highest gate 2.56 / 2.35 /
+       2.67 V
      - doubler_vout, doubler_gate: met
-     - under 100 each
+     - 185 / 148 / 246
    * - doubler_back
      - block
-     - 0.021 / 0.013 / 0.064 nC from 0.6 V; 0.028 / 0.022 / 0.064 nC from 1.0 V
+     - 0.013 / 0.013 / 0.035 nC from 0.6 V; 0.021 / 0.022 / 0.039 nC from
+       1.0 V
      - doubler_back, doubler_back_high: met
-     - under 80 each
+     - 68 / 50 / 88
 
-stress_vdd at fast did not finish within the 15 minutes that a run may take,
-twice: with ten runs and then with five sharing the eight cores. A copy of its
-deck cut at 20 us, before VDD has fallen far, took 939 s with six runs sharing
-the cores. The whole macro took 30 to 47 s per simulated us at fast with VCT
-1.0 V in these runs (stress_run: 651 s for 22 us), so the 32 us of this deck do
-not fit; its rows at fast are not measured.
+The operating point of the whole macro does not converge with the extracted
+core in collapse and restart at tt and slow, and the transient fallback fails
+as well. Both decks now start from ``uic`` with VCT and VOUT set by ``.ic``.
+The collapse run at fast had converged and was not repeated, so its figures
+come from the deck before that change.
+
+RUN falls 15 to 26 us later than on the schematic, with VCT at 0.165 to
+0.184 V by then, so the collapse run at slow ended at 58.1 us against 32.2 us
+and took 845 s of its 900. collapse_high at slow (VCT from 1.0 V, VOUT at
+2.0 V), where the macro runs more slowly, did not finish within the 15 minutes
+that a run may take, so its rows are not measured.
+
+The benches ring, doubler, doubler_back and clkgen take the blocks alone, so
+they run on schematics.
+
+Held comparator
+---------------
+
+``make s4-held`` runs collapse on a copy of the tree whose S4 comparator is held closing
+(tests/cases/review/s4_comparator_held.patch), at tt and slow. The copy was
+made and run by hand as that target does, with the uic deck. At tt the copy
+pushed 0.377 nC back into VCT, and RUN did not fall within the 60 us run, so
+collapse_back and collapse_run failed as they must. VCT stayed at 0.296 V at
+the end, where the fast bleed cuts in. The run took about 910 s. At slow the
+run did not finish within 15 minutes, since RUN never falls and the run goes on
+to 60 us, so its rows are not measured. The collapse_high runs of the copy were
+stopped to free their cores, because the same runs on the design itself do not
+finish in time.
+
+Crossings
+---------
+
+``make -k -j2 crossings`` runs clock05, pump06 and wake at the four crossings
+of benches/crossings.toml, where supply, process and temperature sit at
+opposite extremes, or the passives at the other extreme from the transistors.
+These runs went through ``signoff sim benches/crossings.toml BENCH --corner X``
+one bench at a time, with the run lengths scaled by runscale as that file
+gives it (1.35 at ss_cold_hv, 0.85 at ff_hot_lv, 1.2 at ff_hot_wcs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 12 30
+
+   * - crossing
+     - f_vct05, MHz
+     - vout_vct06, V
+     - wake, us
+     - cycles
+     - rows missed; time, s (clock05 / pump06 / wake)
+   * - ss_cold_hv
+     - 0.573
+     - 0.983
+     - 27.26
+     - 8
+     - wake_vout03 (0.296 V); 402 / 487 / 365
+   * - ss_cold_bcs
+     - 1.145
+     - 1.039
+     - 17.62
+     - 8
+     - none; 512 / 638 / 437
+   * - ff_hot_lv
+     - 1.023
+     - 1.022
+     - 14.16
+     - 8
+     - none; 456 / 564 / 340
+   * - ff_hot_wcs
+     - not measured
+     - not measured
+     - 28.16
+     - not measured
+     - every row not measured; 342 / 413 / 275
+
+Power at Vct 0.6 V was 6.40 / 4.16 / 5.38 uW at ss_cold_hv, ss_cold_bcs and
+ff_hot_lv. At ss_cold_hv, VOUT over the fourth cycle after the first phase was
+0.296 V at Vct 0.3 V, under the 0.3 V of wake_vout03.
+
+At ff_hot_wcs the runs ended before the last clock edge that each one measures,
+with runscale 1.2. The first phases came at 18.0 us (clock05), 16.1 us (pump06)
+and 29.2 us (wake), later than the run lengths allow at 1.32 V. The wake time
+comes from ngspice's own measure, while the run gave no cycle count. runscale
+at ff_hot_wcs is now 1.4, which has not been run yet.
