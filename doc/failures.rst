@@ -331,4 +331,4 @@ Whole macro on the drawn core
   does not finish inside 15 minutes. Open (signoff/pending, collapse_drawn).
 - The crossing runs at ff_hot_wcs ended before their last measured edges with
   runscale 1.2 (first phases at 18.0, 16.1 and 29.2 us in clock05, pump06 and
-  wake). It is 1.4 now.
+  wake). With 1.4 all three ran to their last edges (doc/review_runs.rst).

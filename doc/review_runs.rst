@@ -167,18 +167,22 @@ gives it (1.35 at ss_cold_hv, 0.85 at ff_hot_lv, 1.2 at ff_hot_wcs).
      - 8
      - none; 456 / 564 / 340
    * - ff_hot_wcs
-     - not measured
-     - not measured
+     - 0.536
+     - 0.964
      - 28.16
-     - not measured
-     - every row not measured; 342 / 413 / 275
+     - 8
+     - wake_vout03 (0.280 V); 505 / 609 / 438
 
 Power at Vct 0.6 V was 6.40 / 4.16 / 5.38 uW at ss_cold_hv, ss_cold_bcs and
 ff_hot_lv. At ss_cold_hv, VOUT over the fourth cycle after the first phase was
 0.296 V at Vct 0.3 V, under the 0.3 V of wake_vout03.
 
-At ff_hot_wcs the runs ended before the last clock edge that each one measures,
-with runscale 1.2. The first phases came at 18.0 us (clock05), 16.1 us (pump06)
-and 29.2 us (wake), later than the run lengths allow at 1.32 V. The wake time
-comes from ngspice's own measure, while the run gave no cycle count. runscale
-at ff_hot_wcs is now 1.4, which has not been run yet.
+At ff_hot_wcs the first runs, with runscale 1.2, ended before the last clock
+edge that each one measures. The first phases came at 18.0 us (clock05),
+16.1 us (pump06) and 29.2 us (wake), later than the run lengths allow at
+1.32 V. The figures in the table come from a second run with runscale 1.4 and
+the decks of commit 1c9b5aa, the three benches side by side with nothing else
+on the machine. There f(0.5 V) is 0.536 MHz, just inside the 0.53 to 1.5 MHz
+that the crossings aim at, and VOUT at Vct 0.3 V over the fourth cycle after
+the first phase is 0.280 V, under the 0.3 V of wake_vout03. Power at Vct 0.6 V
+was 8.70 uW.

@@ -47,8 +47,12 @@ stage nodes.
 
 Runs named in the table:
 
-- **drawn**: `signoff sim signoff/wasvco.toml BENCH` of 2026-12-23 with the benches of commit
-  e77f23b, eight runs sharing the machine's eight cores.
+- **drawn**: the CI run of commit 1c9b5aa on 2026-12-23 (`.ci/run` on a clean clone, 1276 s of
+  wall time, 136.3 core-minutes of processor time, SIGNOFF PASS for signoff/core.toml and
+  SIGNOFF OPEN for signoff/wasvco.toml). halt_idd, no longer run in CI, comes from
+  `signoff sim signoff/wasvco.toml halt` of the same day with the benches of commit e77f23b,
+  whose other figures were the same as CI's. signoff's table calls these rows "met on the
+  schematic" because the blocks outside the core are schematics.
 - **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
   still simulated from its schematic. pump06 at slow timed out there, so its figure comes from
   a `signoff sim` run of the same deck on commit e0559f5.
@@ -78,15 +82,16 @@ Runs named in the table:
 
 wake_vout03 at fast on the drawn core is the one miss, and it stands in `signoff/pending`. The
 power row is taken at tt alone. core_f05 comes from `signoff run signoff/core.toml` in the CI run
-of fe51a4a, which also gave zero DRC errors in the kit's KLayout deck and an LVS match. The rows
+of 1c9b5aa, which also gave zero DRC errors in the kit's KLayout deck and an LVS match. The rows
 of `make review` (stress, collapse, restart, wake from VDD and from the worst power-up state, the
 blocks alone, halt and the booster) are not run in CI, whose budget is 120 core-minutes. They
 stand in `signoff/pending`, and doc/review_runs.rst gives their last figures, with the runs at
-the crossings of supply, process and temperature.
+the crossings of supply, process and temperature. CI itself took 136.3 core-minutes, over its
+budget of 120 (signoff/pending, ci_budget).
 
-doc/accept_tt.png plots f and f/VCT against the pin voltage from the drawn-core accept run at tt
-named above (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`; `make accept-plot`
-reruns it).
+doc/accept_tt.png plots f and f/VCT against the pin voltage from a `signoff sim` accept run at tt on
+the drawn core with the benches of e77f23b (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`;
+`make accept-plot` reruns it), whose figures were the same as CI's.
 
 ![f against VCT, acceptance ramp at tt](doc/accept_tt.png)
 
