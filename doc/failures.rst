@@ -332,3 +332,12 @@ Whole macro on the drawn core
 - The crossing runs at ff_hot_wcs ended before their last measured edges with
   runscale 1.2 (first phases at 18.0, 16.1 and 29.2 us in clock05, pump06 and
   wake). With 1.4 all three ran to their last edges (doc/review_runs.rst).
+- To see why RUN falls late on the drawn core, the core05 run deck was copied
+  with VCT ramped down through the stop threshold, at tt, once with the
+  extracted core and once with its schematic (scratch runs, not committed).
+  RUN fell at 0.1990 V against 0.2051 V with a ramp of 1 mV/us, and at
+  0.2078 V against 0.2103 V at 0.25 mV/us. The drawn stop comparator is
+  therefore slower, by about 5 us at 1 mV/us, and its static threshold sits
+  about 2 mV lower. lot_stop (at least 0.200 V) still runs on the blocks'
+  schematics, where its worst sample gave 0.2063 V, so the drawn comparator
+  has little margin left. Open (signoff/pending, collapse_drawn).
