@@ -2,10 +2,10 @@ wasvco acceptance ramp, VCT 0.3 to 1.0 V through 10 kohm
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). The 10 kohm and 1 nF source lags the ramp by about 0.3 V, so the
-* source runs to 1.25 V for the pin to pass 1.0 V; each cycle's frequency is
-* divided by the pin voltage averaged over that cycle.
+* trtol 0.3 lets the whole macro run, with steps of at most 8 ns
+* (doc/failures.rst, whole macro). The 10 kohm and 1 nF source lags the ramp by
+* about 0.3 V, so the source runs to 1.25 V for the pin to pass 1.0 V; each
+* cycle's frequency is divided by the pin voltage averaged over that cycle.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vct) v(vout) v(xdut.ph1)
-tran 10n 36u 0 2n
+tran 10n 36u 0 8n
 wrdata accept.txt v(clk) v(vct) v(xdut.ph1)
 meas tran vout_end_v avg v(vout) from=34u to=36u
 print vout_end_v

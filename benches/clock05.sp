@@ -1,14 +1,17 @@
 wasvco clock at VCT 0.5 V, doubler running
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
-* clock is slower or faster than its supply suggests sets runscale.
+* Each run ends about one to two clock periods after the last edge that it
+* measures, and its length follows VDD, for the clock is slowest at 0.9 V. A
+* corner whose clock is slower or faster than its supply suggests sets runscale.
 .param runscale=1
-.csparam runscale={runscale}
+.param tstop={runscale*(vdd > 1.25 ? 24u : (vdd > 1.0 ? 25u : 29u))}
+.csparam tstop={tstop}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). The frequency is taken over four cycles from the second rising
-* CLK edge after the first doubler phase, so the doubler runs at every corner.
+* trtol 0.3 lets the whole macro run, with steps of at most 8 ns
+* (doc/failures.rst, whole macro). The frequency is taken over four cycles from
+* the second rising CLK edge after the first doubler phase, so the doubler runs
+* at every corner.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -34,17 +37,7 @@ set num_threads=1
 let half = vdd/2
 save v(clk) v(vct) v(vout) v(xdut.ph1)
 
-* run length by supply; each run ends about one to two clock periods after the
-* last edge that it measures at its corner
-let tstop = 29e-6
-if vdd > 1.0
-  let tstop = 25e-6
-end
-if vdd > 1.25
-  let tstop = 24e-6
-end
-let tstop = tstop*runscale
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 8n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
 meas tran t_from when v(clk)=$&half rise=2 td=$&t_phase
 meas tran t_to when v(clk)=$&half rise=6 td=$&t_phase

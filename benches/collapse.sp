@@ -45,8 +45,8 @@ BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
 CLOAD vout 0 5p
 CCLK clk 0 100f
 CRDY rdy 0 100f
-* The node's storage on VOUT: 10 nF, stored at vstored by a bench switch that opens
-* before EN rises, because a transient operating point does not keep an .ic.
+* The node's storage on VOUT: 10 nF, set to vstored by the .ic below and held there
+* by a bench switch through the first 0.3 us of the uic start, before EN rises.
 CSTORE vout 0 10n
 VSTORE store 0 {vstored}
 VHOLD hold 0 pwl(0 1 0.3u 1 0.4u 0)

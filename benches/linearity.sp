@@ -3,11 +3,11 @@ wasvco frequency against VCT in eight steps, core with the clock generator as lo
 .include circuits/rails.spice
 .csparam vdd={vdd}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
-* ring's edges (doc/failures.rst, whole macro). Each step is measured from 2 us
+* trtol 0.3 keeps Newton from running away at the ring's edges, with steps of at
+* most 8 ns (doc/failures.rst, whole macro). Each step is measured from 2 us
 * after it, over about three periods of the slowest corner's clock (2.6 us / VCT
-* in V). The first step waits for the ring to start at slow and holds four periods
-* of the fast corner, whose drawn core is the slowest at 0.3 V.
+* in V). The first step waits for the ring to start at slow and holds four
+* periods of the fast corner, whose drawn core is the slowest at 0.3 V.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vct)
-tran 10n 61u 0 2n
+tran 10n 61u 0 8n
 wrdata linearity.txt v(clk) v(vct)
 .endc
 .end

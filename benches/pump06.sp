@@ -1,16 +1,18 @@
 wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
-* clock is slower or faster than its supply suggests sets runscale.
+* Each run ends about one to two clock periods after the last edge that it
+* measures, and its length follows VDD, for the clock is slowest at 0.9 V. A
+* corner whose clock is slower or faster than its supply suggests sets runscale.
 .param runscale=1
-.csparam runscale={runscale}
+.param tstop={runscale*(vdd > 1.25 ? 24.5u : (vdd > 1.0 ? 26.5u : 29u))}
+.csparam tstop={tstop}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT and the supply are taken over cycles 8 to 10 after the
-* first doubler phase. VOUT is still rising there (its minimum sits at the start
-* of the window, and its mean over cycles 4 to 8 was up to 60 mV lower at slow),
-* so the minimum reads low, on the safe side of the limit.
+* trtol 0.3 lets the whole macro run, with steps of at most 8 ns
+* (doc/failures.rst, whole macro). VOUT and the supply are taken over cycles 8
+* to 10 after the first doubler phase. VOUT is still rising there (its minimum
+* sits at the start of the window, and its mean over cycles 4 to 8 was up to 60
+* mV lower at slow), so the minimum reads low, on the safe side of the limit.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -36,17 +38,7 @@ set num_threads=1
 let half = vdd/2
 save v(vout) v(vct) v(clk) v(xdut.ph1) i(VDD) i(VSRC)
 
-* run length by supply; each run ends about one to two clock periods after the
-* last edge that it measures at its corner
-let tstop = 29e-6
-if vdd > 1.0
-  let tstop = 26.5e-6
-end
-if vdd > 1.25
-  let tstop = 24.5e-6
-end
-let tstop = tstop*runscale
-tran 10n $&tstop 0 2n
+tran 10n $&tstop 0 8n
 meas tran t_phase when v(xdut.ph1)=$&half rise=1
 meas tran t_from when v(clk)=$&half rise=8 td=$&t_phase
 meas tran t_to when v(clk)=$&half rise=10 td=$&t_phase

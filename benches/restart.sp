@@ -3,9 +3,10 @@ wasvco restart from halt at VCT 0.3 V with VOUT stored at 0.7 V
 .csparam vdd={vdd}
 .option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). A bench switch stores 0.7 V on VOUT and opens before EN rises,
-* because a transient operating point does not keep an .ic. The source reaches
-* 0.45 V so that VCT, behind the Schottky diode of the rectifier, comes near 0.3 V.
+* whole macro). VOUT starts at 0.7 V from the .ic below, and a bench switch holds
+* it there through the first 0.5 us of the uic start, then opens before EN rises.
+* The source reaches 0.45 V so that VCT, behind the Schottky diode of the
+* rectifier, comes near 0.3 V.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}

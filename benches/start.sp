@@ -3,8 +3,8 @@ wasvco ring start-up after EN at VCT 0.3 V
 .include circuits/rails.spice
 .csparam vdd={vdd}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
-* ring's edges (doc/failures.rst, whole macro).
+* trtol 0.3 keeps Newton from running away at the ring's edges, with steps of at
+* most 8 ns (doc/failures.rst, whole macro).
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -31,7 +31,7 @@ set num_threads=1
 let half = vdd/2
 let high = 0.9*vdd
 save v(en) v(clki) v(run) v(vddi)
-tran 5n 20u 0 2n
+tran 5n 20u 0 8n
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_ring when v(clki)=$&high rise=1

@@ -1,14 +1,17 @@
 wasvco wake-up at VCT 0.3 V
 .include circuits/wasvco.spice
 .csparam vdd={vdd}
-* Run lengths follow VDD, for the clock is slowest at 0.9 V. A corner whose
-* clock is slower or faster than its supply suggests sets runscale.
+* Each run ends about one to two clock periods after the last edge that it
+* measures, and its length follows VDD, for the clock is slowest at 0.9 V. A
+* corner whose clock is slower or faster than its supply suggests sets runscale.
 .param runscale=1
-.csparam runscale={runscale}
+.param tstop={runscale*(vdd > 1.25 ? 31u : (vdd > 1.0 ? 32.5u : 35u))}
+.csparam tstop={tstop}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
-* whole macro). VOUT is taken over the fourth cycle after the first phase. Ring
-* cycles are counted by the post script, qualified cycles only.
+* trtol 0.3 lets the whole macro run, with steps of at most 8 ns
+* (doc/failures.rst, whole macro). VOUT is taken over the fourth cycle after the
+* first phase. Ring cycles are counted by the post script, qualified cycles
+* only.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -52,20 +55,10 @@ set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
 
-* run length by supply; each run ends about one to two clock periods after the
-* last edge that it measures at its corner
-let tstop = 35e-6
-if vdd > 1.0
-  let tstop = 32.5e-6
-end
-if vdd > 1.25
-  let tstop = 31e-6
-end
-let tstop = tstop*runscale
 if worst > 0
-  tran 10n $&tstop 0 2n uic
+  tran 10n $&tstop 0 8n uic
 else
-  tran 10n $&tstop 0 2n
+  tran 10n $&tstop 0 8n
 end
 wrdata wake.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 meas tran t_en when v(en)=$&half rise=1

@@ -1,8 +1,8 @@
 .subckt doubler VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS
 
 * FLYING AND OUTPUT CAPACITORS
-XCF CT CB cap_cmim w=115u l=116u                       $ 20 pF, sets the charge moved per cycle
-XCO VOUT VSS cap_cmim w=115u l=116u                    $ 20 pF, ripple under 45 mV at 2 uA
+XCF CT CB cap_cmim w=129u l=129u                       $ 25 pF, output resistance 1/(f CF) near 90 kohm at VCT 0.3 V, fast
+XCO VOUT VSS cap_cmim w=129u l=129u                    $ 25 pF, ripple under 40 mV at 2 uA
 XWCT CT VSS cparasitic c=10f                           $ wiring to the flying capacitor
 XWCB CB VSS cparasitic c=10f                           $ wiring to the flying capacitor
 

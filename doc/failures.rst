@@ -315,9 +315,15 @@ Whole macro on the drawn core
   its 9 to 15 us window at VCT 0.3 V: the drawn core runs at 0.45 MHz there.
   The first step now holds 0.3 V to 18 us and is measured from 9 to 18 us, and
   the later steps follow 3 us later.
-- On the drawn core, wake_vout03 reads 0.296 V at fast, under its 0.3 V. The
-  clock at VCT 0.3 V runs at 0.44 MHz there, so VOUT has risen less by the
-  fourth cycle after the first phase. Open (signoff/pending).
+- On the drawn core, wake_vout03 read 0.296 V at fast, under its 0.3 V, and
+  0.296 V and 0.280 V at the crossings ss_cold_hv and ff_hot_wcs. The clock at
+  VCT 0.3 V runs at 0.44 MHz at fast, so the doubler's output resistance
+  1/(f CF) is near 110 kohm with 20 pF and the 2 uA load holds VOUT about
+  0.23 V under 2 VCT. CFLY and COUT were raised from 20 to 25 pF, the mend that
+  the VOUT budget names for the slow crossing. wake then gave 0.334 V at fast
+  (``signoff sim signoff/wasvco.toml wake --corner fast``, drawn core), and
+  0.336 V and 0.319 V at ss_cold_hv and ff_hot_wcs
+  (``signoff sim benches/crossings.toml wake``).
 - With every whole-macro bench on the drawn core, CI's estimate rose to about
   126 core-minutes against its budget of 120. The halt and clkgen benches,
   which serve only the project's own rows halt_idd and vbst_slow, moved to

@@ -80,7 +80,10 @@ Runs named in the table:
 | lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2063 V, 0.2419 V | |
 | vbst_slow (own, blocks) | at least 1.7 V | | 1.722 V | |
 
-wake_vout03 at fast on the drawn core is the one miss, and it stands in `signoff/pending`. The
+wake_vout03 at fast on the drawn core was the one miss of that run. CFLY and COUT were then
+raised from 20 to 25 pF, and `signoff sim signoff/wasvco.toml clock05 pump06 wake linearity start
+accept` on the drawn core, with the benches' steps held to 8 ns, gave wake_vout03 0.350 / 0.387 /
+0.334 V at tt / slow / fast, with every other row of those benches met. The
 power row is taken at tt alone. core_f05 comes from `signoff run signoff/core.toml` in the CI run
 of 1c9b5aa, which also gave zero DRC errors in the kit's KLayout deck and an LVS match. The rows
 of `make review` (stress, collapse, restart, wake from VDD and from the worst power-up state, the
