@@ -24,10 +24,14 @@ build/wake_seq.spice: build/wake_seq.json wasvco/cellnet.py
 # SIGN-OFF AND TESTS
 check: signoff test
 
+# Four runs at a time: with all eight cores busy, each ngspice run took about
+# 1.45 times the processor time that it takes on a quiet machine (doc/failures.rst).
+SIGNOFF_JOBS ?= 4
+
 signoff: all
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 test: all

@@ -347,3 +347,15 @@ Whole macro on the drawn core
   about 2 mV lower. lot_stop (at least 0.200 V) still runs on the blocks'
   schematics, where its worst sample gave 0.2063 V, so the drawn comparator
   has little margin left. Open (signoff/pending, collapse_drawn).
+- CI took 136.3 core-minutes against its budget of 120 in the run of 1c9b5aa.
+  Two causes were measured. First, the decks held every step to 2 ns. With
+  the same deck of each bench at tt on the drawn core, run side by side
+  through ngspice, 8 ns steps took 434 s against 494 s for clock05 (f 0.7011
+  against 0.7018 MHz) and 586 s against 608 s for pump06 (VOUT 1.0313 V in
+  both), and wake at fast took 238 s against 313 s (18.749 against 18.740 us,
+  VOUT 0.3339 V in both). Steps of 4 ns gained nothing and 16 ns no more than
+  8 ns. The whole-macro and core decks of CI now step at most 8 ns; the lot
+  sample, whose steps are set by its own error control, took 31, 37 and 32 s
+  with 10, 20 and 40 ns and keeps 10 ns. Second, processor time grows with the machine's load: wake at fast,
+  with 8 ns steps, took 238 s beside three other runs and 346 s among eight
+  runs on the eight cores. ``make signoff`` now runs signoff with four jobs.
