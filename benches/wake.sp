@@ -55,8 +55,10 @@ set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
 
+* The uic start keeps 2 ns steps: with 8 ns it stopped at slow with "Timestep too
+* small" at 6.8 us (doc/failures.rst, whole macro).
 if worst > 0
-  tran 10n $&tstop 0 8n uic
+  tran 10n $&tstop 0 2n uic
 else
   tran 10n $&tstop 0 8n
 end

@@ -137,10 +137,11 @@ benches and figures once it ran at every corner. A finding whose bench does not 
    * - R19
      - At the slow crossing VOUT and the wake have no margin.
      - misses vout_vct06 at a crossing
-     - Budget at 0.66 MHz. Larger capacitors or R2's mend if the crossing run
-       misses.
-     - ``make crossings``, recorded in doc/review_runs.rst: VOUT 0.983 V at
-       ss, 0 C, 1.32 V with wcs passives on the drawn core
+     - Budget at 0.66 MHz. CFLY and COUT raised from 20 to 25 pF once the
+       drawn core's slower clock left wake_vout03 at 0.296 V at fast.
+     - ``make crossings``, recorded in doc/review_runs.rst: VOUT at VCT 0.6 V
+       1.020 V at ss, 0 C, 1.32 V and 1.004 V at ff, 70 C, 1.32 V, both with
+       wcs passives, on the drawn core
    * - R20
      - The booster filling VBST from the ring's own rail pulled VDDI from 1.20 to
        0.88 V at wake, CLKI gave a runt, and the sequencer counted it, while the

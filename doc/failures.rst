@@ -359,3 +359,7 @@ Whole macro on the drawn core
   with 10, 20 and 40 ns and keeps 10 ns. Second, processor time grows with the machine's load: wake at fast,
   with 8 ns steps, took 238 s beside three other runs and 346 s among eight
   runs on the eight cores. ``make signoff`` now runs signoff with four jobs.
+- wakeworst at slow, the wake deck started from uic in the worst state of the
+  flip-flops, stopped with "Timestep too small" at 6.77 us with steps of at
+  most 8 ns (``signoff sim benches/review.toml wakeworst``). Its uic start
+  keeps 2 ns steps.

@@ -134,55 +134,56 @@ Crossings
 ``make -k -j2 crossings`` runs clock05, pump06 and wake at the four crossings
 of benches/crossings.toml, where supply, process and temperature sit at
 opposite extremes, or the passives at the other extreme from the transistors.
-These runs went through ``signoff sim benches/crossings.toml BENCH --corner X``
-one bench at a time, with the run lengths scaled by runscale as that file
-gives it (1.35 at ss_cold_hv, 0.85 at ff_hot_lv, 1.2 at ff_hot_wcs).
+The figures below come from one call, ``signoff sim benches/crossings.toml
+clock05 pump06 wake --corner ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs -j 3``,
+with the decks and circuits of commit e4f31f5 (CFLY and COUT at 25 pF, steps
+of at most 8 ns) and the drawn core, and with the run lengths scaled by
+runscale as that file gives it (1.35 at ss_cold_hv, 0.85 at ff_hot_lv, 1.4 at
+ff_hot_wcs). Every row of the three benches was met at every crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 12 30
+   :widths: 16 14 14 14 12 14 16
 
    * - crossing
      - f_vct05, MHz
      - vout_vct06, V
      - wake, us
      - cycles
-     - rows missed; time, s (clock05 / pump06 / wake)
+     - wake_vout03, V
+     - power, uW
    * - ss_cold_hv
-     - 0.573
-     - 0.983
-     - 27.26
+     - 0.571
+     - 1.020
+     - 27.27
      - 8
-     - wake_vout03 (0.296 V); 402 / 487 / 365
+     - 0.336
+     - 6.39
    * - ss_cold_bcs
-     - 1.145
-     - 1.039
+     - 1.141
+     - 1.053
      - 17.62
      - 8
-     - none; 512 / 638 / 437
+     - 0.394
+     - 4.16
    * - ff_hot_lv
-     - 1.023
-     - 1.022
+     - 1.018
+     - 1.036
      - 14.16
      - 8
-     - none; 456 / 564 / 340
+     - 0.377
+     - 5.38
    * - ff_hot_wcs
-     - 0.536
-     - 0.964
-     - 28.16
+     - 0.534
+     - 1.004
+     - 28.18
      - 8
-     - wake_vout03 (0.280 V); 505 / 609 / 438
+     - 0.319
+     - 8.70
 
-Power at Vct 0.6 V was 6.40 / 4.16 / 5.38 uW at ss_cold_hv, ss_cold_bcs and
-ff_hot_lv. At ss_cold_hv, VOUT over the fourth cycle after the first phase was
-0.296 V at Vct 0.3 V, under the 0.3 V of wake_vout03.
-
-At ff_hot_wcs the first runs, with runscale 1.2, ended before the last clock
-edge that each one measures. The first phases came at 18.0 us (clock05),
-16.1 us (pump06) and 29.2 us (wake), later than the run lengths allow at
-1.32 V. The figures in the table come from a second run with runscale 1.4 and
-the decks of commit 1c9b5aa, the three benches side by side with nothing else
-on the machine. There f(0.5 V) is 0.536 MHz, just inside the 0.53 to 1.5 MHz
-that the crossings aim at, and VOUT at Vct 0.3 V over the fourth cycle after
-the first phase is 0.280 V, under the 0.3 V of wake_vout03. Power at Vct 0.6 V
-was 8.70 uW.
+f(0.5 V) at ff_hot_wcs, 0.534 MHz, sits just inside the 0.53 to 1.5 MHz that
+the crossings aim at. With CFLY and COUT at 20 pF (decks of commit 1c9b5aa),
+wake_vout03 had read 0.296 V at ss_cold_hv and 0.280 V at ff_hot_wcs, and
+vout_vct06 0.983 V and 0.964 V there. At ff_hot_wcs the runs with runscale 1.2
+had ended before the last clock edge that each one measures (first phases at
+18.0, 16.1 and 29.2 us), so that crossing runs with 1.4.
