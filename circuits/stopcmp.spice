@@ -15,8 +15,11 @@ XMSA DA GO HA VDDA sg13_lv_pmos w=0.3u l=0.5u          $ feeds DA while halted
 XMSB OUT GOB HB VDDA sg13_lv_pmos w=0.3u l=0.5u        $ feeds OUT while running
 
 * GAIN STAGE
-XMCN STOP OUT VSS VSS sg13_lv_nmos w=0.3u l=8u         $ near the diode's current density, so OUT trips where its VDS matches the diode's
+* STOP and OUT slew on nA and carry about 8 and 10 fF of wiring in the drawn core, so STOP has two
+* pull-up units and XMCN half the length, which also halves its gate load on OUT.
+XMCN STOP OUT VSS VSS sg13_lv_nmos w=0.3u l=4u         $ twice the W/L for two units keeps the diode's current density, so OUT trips where its VDS matches the diode's
 XMCP STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u     $ one unit, drawn only while running
+XMCP2 STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u    $ second unit, so STOP's wiring charges at 6.6 nA
 
 * OUTPUT LOGIC
 XI1P GO STOP VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv inverter, leaks little at fast

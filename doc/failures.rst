@@ -334,7 +334,8 @@ Whole macro on the drawn core
   uic and .ic on VCT and VOUT.
 - In the collapse runs on the drawn core, RUN falls 15 to 26 us later than on
   the schematic, with VCT at 0.165 to 0.184 V by then, so collapse_high at slow
-  does not finish inside 15 minutes. Open (signoff/pending, collapse_drawn).
+  does not finish inside 15 minutes. The comparator's part of the delay is
+  fixed below, and the slow runs remain open.
 - The crossing runs at ff_hot_wcs ended before their last measured edges with
   runscale 1.2 (first phases at 18.0, 16.1 and 29.2 us in clock05, pump06 and
   wake). With 1.4 all three ran to their last edges (doc/review_runs.rst).
@@ -346,19 +347,92 @@ Whole macro on the drawn core
   therefore slower, by about 5 us at 1 mV/us, and its static threshold sits
   about 2 mV lower. lot_stop (at least 0.200 V) still runs on the blocks'
   schematics, where its worst sample gave 0.2063 V, so the drawn comparator
-  has little margin left. Open (signoff/pending, collapse_drawn).
+  has little margin left. The cause and the fix are in the next entries.
+- The lag came from wiring on the comparator's two high-impedance nets, OUT
+  and STOP, which slew on nanoamperes: the extracted core gave OUT 15.4 fF and
+  STOP 10.1 fF. With the extracted capacitors on the comparator's own nets
+  (s.*) deleted from the netlist, the ramp of 1 mV/us put RUN's fall at
+  0.2048 V against 0.2051 V on the schematic, so the static threshold was
+  never lower and the whole gap was delay. Deleted one net at a time, OUT's
+  capacitors gave 3.6 us back, STOP's 2.1 us and DA's 0.8 us. These were
+  scratch runs of the ramp deck at tt on signoff's extracted netlist, edited.
+- Shorter wires alone gave little. XMCN moved from row 3, left of the load
+  array, into row 2 between the two halves of the inverter it drives, under
+  XMB and above XMLB. XMCP moved beside XMSB, and OUT and STOP now take their
+  trunks before the other nets, at the middle of their pins. OUT went from 122
+  to 80 um of wire (15.4 to 11.0 fF) and STOP from 80 to 61 um (10.1 to
+  7.9 fF), and RUN fell only 1.3 us earlier on the ramp (33.7 against
+  35.0 us). Marking both as slow and quiet nets without moving anything gave
+  0.4 us.
+- Fix: that layout, and a gain stage with twice the current. STOP is pulled up
+  by two units (XMCP, XMCP2), and XMCN is half as long (l from 8 to 4 um),
+  which keeps the diode's current density and so the trip point of OUT. STOP's
+  wiring now charges at 6.6 nA, and XMCN's gate load on OUT is halved. While
+  halted XMCN is off, so the second unit draws next to nothing then.
+
+The scratch decks are core05.sp with VCT ramped from 0.225 V (ramp) or
+falling from 0.6 V to 0.3 V and then with a 47 us time constant, as in the
+collapse bench (fall). They were run with ``signoff sim`` on a scratch
+configuration that includes signoff/core.toml, drawn and with
+``--schematic``. Before is the tree without the fix, after is with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - run
+     - before, drawn / schematic
+     - after, drawn / schematic
+   * - ramp 1 mV/us, tt: VCT at RUN's fall
+     - 0.1990 / 0.2051 V
+     - 0.2037 / 0.2081 V
+   * - ramp 0.25 mV/us, tt
+     - 0.2078 / 0.2103 V
+     - 0.2099 / 0.2119 V
+   * - fall, tt: RUN's fall
+     - 34.2 / 30.2 us
+     - 31.1 / 28.6 us
+   * - fall, slow
+     - 37.6 / 31.1 us
+     - 33.0 / 29.1 us
+   * - ``signoff sim benches/review.toml collapse --corner tt``: run's end
+     - 43.3 / 39.4 us
+     - 40.2 us, drawn only
+
+A square-root fit of the two ramps puts the static stop threshold at about
+0.216 V, drawn and schematic alike. After the fix, ``signoff sim
+signoff/wasvco.toml stop --corner slow`` (blocks' schematics, 30 samples)
+gave lot_stop 0.2068 V and lot_restart 0.2419 V at their worst samples,
+``signoff sim benches/review.toml halt --corner fast`` on the drawn core gave
+halt_idd 53.3 nA, and ``signoff run signoff/core.toml`` passed (DRC clean,
+LVS match, core_f05 0.710 / 0.849 / 0.743 MHz at tt / slow / fast). The
+collapse run at tt on the drawn core pushed back 0.0099 nC and ended with VCT
+at 0.187 V.
+
+- Open: after the fix, neither the collapse run nor collapse_high at slow
+  finished inside 15 minutes on the drawn core, and collapse_high at slow did
+  not finish on the schematic either. The collapse run at slow on the
+  schematic took 14.3 minutes and ended at 49.9 us, with VCT at 0.196 V and
+  0.0087 nC pushed back. At slow the fade starts at 28 us, and the 47 kohm
+  bleed takes VCT from 0.3 V to the threshold in about 15 us, so RUN falls
+  near 50 us even on the schematic, and the drawn comparator adds about 4 us
+  (fall deck at slow). A copy of the drawn collapse_high deck cut at 34 us had
+  not finished after 14 minutes either. Five to eight simulations shared the
+  machine's eight cores during these runs. The bench's length at slow, more
+  than the comparator, now keeps these rows unmeasured (signoff/pending).
 - CI took 136.3 core-minutes against its budget of 120 in the run of 1c9b5aa.
-  Two causes were measured. First, the decks held every step to 2 ns. With
-  the same deck of each bench at tt on the drawn core, run side by side
-  through ngspice, 8 ns steps took 434 s against 494 s for clock05 (f 0.7011
-  against 0.7018 MHz) and 586 s against 608 s for pump06 (VOUT 1.0313 V in
-  both), and wake at fast took 238 s against 313 s (18.749 against 18.740 us,
-  VOUT 0.3339 V in both). Steps of 4 ns gained nothing and 16 ns no more than
-  8 ns. The whole-macro and core decks of CI now step at most 8 ns; the lot
-  sample, whose steps are set by its own error control, took 31, 37 and 32 s
-  with 10, 20 and 40 ns and keeps 10 ns. Second, processor time grows with the machine's load: wake at fast,
-  with 8 ns steps, took 238 s beside three other runs and 346 s among eight
-  runs on the eight cores. ``make signoff`` now runs signoff with four jobs.
+  Two causes were measured. First, the decks held every step to 2 ns. With the
+  same deck of each bench at tt on the drawn core, run side by side through
+  ngspice, 8 ns steps took 434 s against 494 s for clock05 (f 0.7011 against
+  0.7018 MHz) and 586 s against 608 s for pump06 (VOUT 1.0313 V in both), and
+  wake at fast took 238 s against 313 s (18.749 against 18.740 us, VOUT
+  0.3339 V in both). Steps of 4 ns gained nothing and 16 ns no more than 8 ns.
+  The whole-macro and core decks of CI now step at most 8 ns; the lot sample,
+  whose steps are set by its own error control, took 31, 37 and 32 s with 10,
+  20 and 40 ns and keeps 10 ns. Second, processor time grows with the
+  machine's load: wake at fast, with 8 ns steps, took 238 s beside three other
+  runs and 346 s among eight runs on the eight cores. ``make signoff`` now
+  runs signoff with four jobs.
 - wakeworst at slow, the wake deck started from uic in the worst state of the
   flip-flops, stopped with "Timestep too small" at 6.77 us with steps of at
   most 8 ns (``signoff sim benches/review.toml wakeworst``). Its uic start

@@ -25,15 +25,18 @@ set quiet_space 5.0
 # CLKB onto PBIAS threw the V-to-I loop into a limit cycle at the ring's rate.
 set quiet_nets {
     PBIAS IRING VCT VREF v.NBIAS v.RS v.START v.SENSE v.DELAY v.PBI v.TAIL
-    v.OTAD v.OTAO v.VR v.VDIV v.FD r.vbp r.pcopy s.TAIL s.DA s.OUT s.HA s.HB
+    v.OTAD v.OTAO v.VR v.VDIV v.FD r.vbp r.pcopy s.TAIL s.DA s.OUT s.STOP s.HA s.HB
 }
 # RS must follow VDDA through the 16 Mohm XRREF, so its trunk runs down the
 # west edge, beside XMP2, XMSB and the first XRREF piece.
 set west_trunks {v.RS}
+# The comparator's high-impedance nets slew on nA, so their trunks are placed
+# ahead of the rest, at the middle of their pins.
+set first_trunks {s.OUT s.STOP}
 set ring_nodes {r.n1 r.n2 r.n3 r.n4 r.n5 r.s1 r.s2}
 set slow_nets {
     r.n1 r.n2 r.n3 r.n4 r.n5 PBIAS BIASOK v.NBIAS v.RS v.START v.SENSE v.DELAY
-    v.STARTB v.DELAYB
+    v.STARTB v.DELAYB s.OUT s.STOP
 }
 
 # HELPERS
@@ -195,6 +198,7 @@ set stop_pair_l 4.0
 set stop_load_w 0.25           ;# XMLA and XMLB as two units each, over two rows
 set stop_load_l 16.0
 set stop_tail_count 3
+set stop_pullup_count 2          ;# XMCP and XMCP2
 
 # RING
 set ring_copy_w 2.0            ;# hv starving copies, XNS0 as two units
@@ -230,11 +234,13 @@ fet lvp 0.6 1.0 {BIASOK v.DELAYB VDDA}
 for {set unit 0} {$unit < $stop_tail_count} {incr unit} {
     fet lvp 0.5 1.0 {s.TAIL PBIAS VDDA}
 }
-fet lvp 0.5 1.0 {s.STOP PBIAS VDDA}
 fet lvp 0.5 2.2 {s.HA PBIAS VDDA}
 fet lvp 0.5 2.2 {s.HB PBIAS VDDA}
 fet lvp 0.3 0.5 {s.DA s.GO s.HA}
 fet lvp 0.3 0.5 {s.OUT s.GOB s.HB}
+for {set unit 0} {$unit < $stop_pullup_count} {incr unit} {
+    fet lvp 0.5 1.0 {s.STOP PBIAS VDDA}
+}
 array_of lvp $stop_pair_w $stop_pair_l ABBA {
     A {s.DA VCT s.TAIL} B {s.OUT VREF s.TAIL}
 }
@@ -270,15 +276,21 @@ group hvnwell VDDA
 fet hvp 0.3 0.5 {s.RUNB BIASOK VDDA}
 fet hvp 0.3 0.5 {s.RUNB s.GO VDDA}
 fet hvp 1.0 0.5 {RUN s.RUNB VDDA}
-fet hvp 0.3 0.5 {s.GO s.STOP VDDA}
 fet hvp 0.3 0.5 {s.GOB s.GO VDDA}
+fet hvp 0.3 0.5 {s.GO s.STOP VDDA}
+
+# XMCN sits between the two devices of the inverter it drives, under XMB and
+# above XMLB, so that STOP and OUT stay short. In row 3 it gave them 10 and
+# 15 fF of wiring, and RUN fell 4 to 6 us late at tt.
+group psub VSS 1
+fet lvn 0.3 4.0 {s.STOP s.OUT VSS}
 
 group hvpsub VSS
+fet hvn 0.3 0.5 {s.GO s.STOP VSS}
+fet hvn 0.3 0.5 {s.GOB s.GO VSS}
 fet hvn 0.6 0.5 {s.NAND BIASOK VSS}
 fet hvn 0.6 0.5 {s.RUNB s.GO s.NAND}
 fet hvn 0.5 0.5 {RUN s.RUNB VSS}
-fet hvn 0.3 0.5 {s.GO s.STOP VSS}
-fet hvn 0.3 0.5 {s.GOB s.GO VSS}
 fet hvn $hdr_wn $hdr_l {ENB EN VSS}
 fet hvn $hdr_wn $hdr_l {ENI ENB VSS}
 fet hvn $hdr_wnand $hdr_l {HALT ENI hdr.TMID}
@@ -295,7 +307,6 @@ for {set unit 0} {$unit < $vtoi_bias_units} {incr unit} {
 }
 
 group psub VSS
-fet lvn 0.3 8.0 {s.STOP s.OUT VSS}
 array_of lvn $stop_load_w $stop_load_l ABBA {
     A {s.DA s.DA VSS} B {s.OUT s.DA VSS}
 }
@@ -600,11 +611,12 @@ foreach net [array names netchannels] {
     lappend spanlist [list $net $first $last [expr {$last - $first}]]
 }
 # The ring's stage nodes are placed first, so that they get the positions next
-# to their own pins.
+# to their own pins, then the comparator's.
 set ordered [lsort -integer -decreasing -index 3 [lsort -index 0 $spanlist]]
 set ordered [concat \
     [lmap span $ordered {expr {[lindex $span 0] in $ring_nodes ? $span : [continue]}}] \
-    [lmap span $ordered {expr {[lindex $span 0] in $ring_nodes ? [continue] : $span}}]]
+    [lmap span $ordered {expr {[lindex $span 0] in $first_trunks ? $span : [continue]}}] \
+    [lmap span $ordered {expr {[lindex $span 0] in [concat $ring_nodes $first_trunks] ? [continue] : $span}}]]
 foreach span $ordered {
     lassign $span net first last
     lappend trunknets $net
