@@ -32,9 +32,11 @@ XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP 0 doubler
 .control
 set num_threads=1
 save v(VOUT) v(VCT) i(Vin) v(xd.g4) v(xd.ct)
+* Steps of at most 5 ns: with 10 ns and CFLY at 25 pF the run at tt stopped with
+* "Timestep too small" on VBST at 4.0 us.
 
 * VCT 0.6 V UNDER 1.1 V
-tran 5n 45u 0 10n
+tran 5n 45u 0 5n
 let back = -i(Vin) * (i(Vin) lt 0)
 meas tran qback integ back from=5u to=45u
 meas tran qnet integ i(Vin) from=5u to=45u
@@ -51,7 +53,7 @@ print qback_nc qnet_nc vct_end_v vout_end_v
 alterparam vstart=1.0
 alterparam vstored=2.0
 reset
-tran 5n 45u 0 10n
+tran 5n 45u 0 5n
 let back = -i(Vin) * (i(Vin) lt 0)
 meas tran qback integ back from=5u to=45u
 meas tran qnet integ i(Vin) from=5u to=45u

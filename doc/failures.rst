@@ -409,7 +409,7 @@ LVS match, core_f05 0.710 / 0.849 / 0.743 MHz at tt / slow / fast). The
 collapse run at tt on the drawn core pushed back 0.0099 nC and ended with VCT
 at 0.187 V.
 
-- Open: after the fix, neither the collapse run nor collapse_high at slow
+- After the fix, neither the collapse run nor collapse_high at slow
   finished inside 15 minutes on the drawn core, and collapse_high at slow did
   not finish on the schematic either. The collapse run at slow on the
   schematic took 14.3 minutes and ended at 49.9 us, with VCT at 0.196 V and
@@ -419,7 +419,11 @@ at 0.187 V.
   (fall deck at slow). A copy of the drawn collapse_high deck cut at 34 us had
   not finished after 14 minutes either. Five to eight simulations shared the
   machine's eight cores during these runs. The bench's length at slow, more
-  than the comparator, now keeps these rows unmeasured (signoff/pending).
+  than the comparator, kept these rows unmeasured.
+- benches/review.toml now lets collapse take 30 minutes, since the 15-minute
+  limit of one run is CI's. At slow on the drawn core with the repaired
+  comparator (commit cdb2e56), collapse took 1033 s and collapse_high 1429 s.
+  They pushed back 0.0111 and 0.0258 nC, and RUN fell at 53.8 and 55.8 us.
 - CI took 136.3 core-minutes against its budget of 120 in the run of 1c9b5aa.
   Two causes were measured. First, the decks held every step to 2 ns. With the
   same deck of each bench at tt on the drawn core, run side by side through
@@ -437,3 +441,7 @@ at 0.187 V.
   flip-flops, stopped with "Timestep too small" at 6.77 us with steps of at
   most 8 ns (``signoff sim benches/review.toml wakeworst``). Its uic start
   keeps 2 ns steps.
+- doubler_back at tt stopped with "Timestep too small" on VBST at 4.0 us once
+  CFLY was 25 pF, under steps of at most 10 ns. A copy of the deck with 5 ns
+  steps ran to the end (0.0163 and 0.0262 nC), as did one with trtol 0.3 for
+  its first part. The deck now steps at most 5 ns.

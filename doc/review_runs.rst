@@ -9,107 +9,128 @@ budget (halt and clkgen). They are run by ``make review``, each through
 Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so
 it lists them in ``signoff/pending`` with the figures below, met or not.
 
-The figures come from runs of 2026-12-23 with the decks of commit 22cd06e, and
-with collapse.sp and restart.sp as in the commit that adds this text. In every
-whole-macro bench the core (vtoi, ring and stopcmp) was its extracted layout
-(build/core.gds), and the other blocks were schematics. Each bench and corner
-was one ``signoff sim`` call. Time is the wall time of the call while up to
-six of these runs and two runs of another job shared the machine's eight
-cores, so about one core's time.
+The figures come from runs of 2026-12-23. In every whole-macro bench the core
+(vtoi, ring and stopcmp) was its extracted layout (build/core.gds), and the
+other blocks were schematics. Each bench was one ``signoff sim`` call over its
+corners, two runs at a time, with the commit named in the table; e4f31f5 has
+CFLY and COUT at 25 pF, and cdb2e56 adds the stop comparator's repair
+(doc/failures.rst). Time is the wall time of each run while five to eight
+runs shared the machine's eight cores.
 
 Review benches
 --------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 40 22 14
+   :widths: 14 10 38 20 10 12
 
    * - bench
      - finding
      - figures (tt / slow / fast)
      - rows
+     - commit
      - time, s
    * - wakevdd
      - R14
      - VDD at 90% to the first phase 19.46 / 23.02 / 14.60 us; 8 / 8 / 8 ring
        cycles before it
      - wakevdd_time, wakevdd_cycles: met
-     - 588 / 603 / 648
+     - 63bfdca
+     - 721 / 716 / 825
    * - wakeworst
      - R14
-     - EN to the first phase 20.98 / 24.38 / 19.44 us; 8 / 8 / 8 ring cycles;
-       VOUT 0.313 / 0.357 / 0.297 V over the fourth cycle after the phase
+     - EN to the first phase 20.99 / 24.38 / 19.45 us; 8 / 8 / 8 ring cycles;
+       VOUT 0.350 / 0.388 / 0.336 V over the fourth cycle after the phase
      - wakeworst_time, wakeworst_cycles: met
-     - 283 / 309 / 300
+     - e4f31f5, slow 63bfdca
+     - 312 / 36 / 345
    * - restart
      - R16
      - slow only: 1.9e-4 nC pushed back into VCT over 6 to 56 us; first phase
-       at 38.7 us, VCT 0.293 V and VOUT 0.689 V at the end
+       at 38.7 us, VCT 0.292 V and VOUT 0.691 V at the end
      - restart_back: met
-     - 448
+     - e4f31f5
+     - 495
    * - collapse
      - R4
-     - 0.0103 / 0.0096 / 0.0129 nC pushed back; RUN fell at every corner, the
-       run ending at 43.3 / 58.1 / 38.9 us; first phase at 11.1 / 15.8 /
-       8.8 us; VCT 0.679 / 0.608 / 0.693 V before the fade
+     - 0.0099 / 0.0111 / 0.0129 nC pushed back; RUN fell at every corner, the
+       run ending at 40.2 / 53.8 / 38.9 us
      - collapse_back, collapse_run: met
-     - 631 / 845 / 552
+     - cdb2e56, fast 22cd06e
+     - tt 900 or less / 1033 / 552
    * - collapse_high
      - R15
-     - slow only: not finished within 15 minutes
-     - collapse_high_back, collapse_high_run: not measured
-     - over 900
+     - slow only: 0.0258 nC pushed back; RUN fell, the run ending at 55.8 us
+       with VCT at 0.181 V
+     - collapse_high_back, collapse_high_run: met
+     - cdb2e56
+     - 1429
    * - stress_run
      - R12, R18
      - worst hv device 3.06 / 3.18 / 2.98 V; worst LV device 1.53 / 1.62 /
        1.46 V
      - stress_run_hv, stress_run_lv: met
-     - 427 / 376 / 449
+     - e4f31f5
+     - 579 / 528 / 621
    * - stress_vdd
      - R17, R18
-     - worst hv device 3.07 / 3.18 / 2.97 V; worst LV device 1.53 / 1.62 /
+     - worst hv device 3.06 / 3.18 / 2.97 V; worst LV device 1.53 / 1.62 /
        1.46 V
      - stress_vdd_hv, stress_vdd_lv: met
-     - 478 / 431 / 351
+     - e4f31f5
+     - 545 / 481 / 370
    * - halt
      - own row
-     - fast only: 52.7 nA from VDD with EN high and VCT at 0
+     - fast only: 53.3 nA from VDD with EN high and VCT at 0
      - halt_idd: met
-     - 206
+     - cdb2e56
+     - about 200
    * - clkgen
      - own row
      - slow only: VBST at least 1.722 V under the switches' load
      - vbst_slow: met
-     - 148
+     - e4f31f5
+     - 173
    * - ring
      - block
      - f/IRING deviation 0.04 / 1.84 / 0.34%; start 4.01 / 3.47 / 4.13 us
      - ring_tracking, ring_start_block: met
+     - 22cd06e
      - 114 / 130 / 102
    * - doubler
      - block
-     - VOUT minimum 1.014 / 0.967 / 1.034 V; highest gate 2.56 / 2.35 /
-       2.67 V
+     - VOUT minimum 1.047 / 1.012 / 1.062 V; highest gate 2.56 / 2.37 /
+       2.66 V
      - doubler_vout, doubler_gate: met
-     - 185 / 148 / 246
+     - e4f31f5
+     - 237 / 173 / 285
    * - doubler_back
      - block
-     - 0.013 / 0.013 / 0.035 nC from 0.6 V; 0.021 / 0.022 / 0.039 nC from
+     - 0.016 / 0.017 / 0.038 nC from 0.6 V; 0.026 / 0.028 / 0.044 nC from
        1.0 V
      - doubler_back, doubler_back_high: met
-     - 68 / 50 / 88
+     - cdb2e56
+     - 91 / 65 / 111
+
+wakeworst's uic start stopped at slow with "Timestep too small" under steps of
+at most 8 ns, and ran to the end with 2 ns (doc/failures.rst); its tt and fast
+figures come from the 8 ns run, which the deck no longer uses. doubler_back at
+tt stopped the same way with 10 ns steps once CFLY was 25 pF, and now steps at
+most 5 ns.
 
 The operating point of the whole macro does not converge with the extracted
 core in collapse and restart at tt and slow, and the transient fallback fails
-as well. Both decks now start from ``uic`` with VCT and VOUT set by ``.ic``.
-The collapse run at fast had converged and was not repeated, so its figures
-come from the deck before that change.
+as well. Both decks start from ``uic`` with VCT and VOUT set by ``.ic``. The
+collapse run at fast had converged and was not repeated, so its figures come
+from the deck and comparator of commit 22cd06e. The tt figures come from one
+run of the repaired comparator, whose time was not recorded.
 
-RUN falls 15 to 26 us later than on the schematic, with VCT at 0.165 to
-0.184 V by then, so the collapse run at slow ended at 58.1 us against 32.2 us
-and took 845 s of its 900. collapse_high at slow (VCT from 1.0 V, VOUT at
-2.0 V), where the macro runs more slowly, did not finish within the 15 minutes
-that a run may take, so its rows are not measured.
+At slow the fade starts at 28 us, so RUN falls near 50 us even on the
+schematic, and collapse and collapse_high there take 17 and 24 minutes.
+benches/review.toml lets collapse take 30 minutes, since the 15-minute limit
+of one run is CI's. Before the comparator's repair, RUN fell 15 to 26 us later
+on the drawn core than on the schematic, and neither slow run finished within
+15 minutes.
 
 The benches ring, doubler, doubler_back and clkgen take the blocks alone, so
 they run on schematics.
@@ -119,14 +140,23 @@ Held comparator
 
 ``make s4-held`` runs collapse on a copy of the tree whose S4 comparator is held closing
 (tests/cases/review/s4_comparator_held.patch), at tt and slow. The copy was
-made and run by hand as that target does, with the uic deck. At tt the copy
-pushed 0.377 nC back into VCT, and RUN did not fall within the 60 us run, so
+made as that target does. At tt (copy of commit 1c9b5aa, uic deck) it pushed
+0.377 nC back into VCT, and RUN did not fall within the 60 us run, so
 collapse_back and collapse_run failed as they must. VCT stayed at 0.296 V at
-the end, where the fast bleed cuts in. The run took about 910 s. At slow the
-run did not finish within 15 minutes, since RUN never falls and the run goes on
-to 60 us, so its rows are not measured. The collapse_high runs of the copy were
-stopped to free their cores, because the same runs on the design itself do not
-finish in time.
+the end, where the fast bleed cuts in. The run took about 910 s.
+
+At slow (copy of commit 63bfdca, ``signoff sim benches/review.toml collapse
+--corner slow -j 2`` in the copy, with the 30 minutes that collapse may now
+take) the copy pushed back 0.447 nC and RUN did not fall, with VCT at 0.292 V
+at 60 us, so collapse_back and collapse_run failed again. The collapse_high
+point (VCT from 1.0 V, VOUT stored at 2.0 V) pushed back only 0.026 nC, under
+the 0.1 nC of collapse_high_back, and RUN had not fallen by 60 us, with VCT at
+0.166 V. With VOUT at 2.0 V, above the output limit (stress_run's VOUT peaked at
+1.86 V at slow), the doubler stops switching S4, so a held S4 comparator has
+little charge to return there.
+collapse_high_back therefore guards the output limit rather than the
+comparator, and this copy does not show that it can fail
+(signoff/pending, s4_held_collapse_high).
 
 Crossings
 ---------

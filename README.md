@@ -47,58 +47,56 @@ stage nodes.
 
 Runs named in the table:
 
-- **drawn**: the CI run of commit 1c9b5aa on 2026-12-23 (`.ci/run` on a clean clone, 1276 s of
-  wall time, 136.3 core-minutes of processor time, SIGNOFF PASS for signoff/core.toml and
-  SIGNOFF OPEN for signoff/wasvco.toml). halt_idd, no longer run in CI, comes from
-  `signoff sim signoff/wasvco.toml halt` of the same day with the benches of commit e77f23b,
-  whose other figures were the same as CI's. signoff's table calls these rows "met on the
-  schematic" because the blocks outside the core are schematics.
+- **drawn**: `signoff sim signoff/wasvco.toml clock05 pump06 wake linearity start accept -j 6`
+  on commit e4f31f5 on 2026-12-23, the drawn core with CFLY and COUT at 25 pF and steps of at
+  most 8 ns. idd_off and the lot rows on the vtoi and ring schematics come from the CI run of
+  commit 1c9b5aa (`.ci/run` on a clean clone), which those changes do not touch. halt_idd,
+  core_f05, lot_stop and lot_restart come from `signoff sim` and `signoff run signoff/core.toml`
+  runs with the stop comparator of commit cdb2e56 (doc/failures.rst). signoff's table calls the
+  whole-macro rows "met on the schematic" because the blocks outside the core are schematics.
 - **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
-  still simulated from its schematic. pump06 at slow timed out there, so its figure comes from
-  a `signoff sim` run of the same deck on commit e0559f5.
+  still simulated from its schematic and CFLY and COUT were 20 pF. pump06 at slow timed out
+  there, so its figure comes from a `signoff sim` run of the same deck on commit e0559f5.
 - **blocks**: rows whose benches take the blocks alone (vtoi, ring, stopcmp, clkgen) have one
-  figure, from the CI run of fe51a4a.
+  figure.
 
 | row | limit | tt (drawn / schematic) | slow (drawn / schematic) | fast (drawn / schematic) |
 |---|---|---|---|---|
-| f_vct05 | 0.5 to 1.6 MHz | 0.704 / 0.814 MHz | 0.840 / 0.962 MHz | 0.730 / 0.846 MHz |
-| f_linearity | at most 8% | 1.22 / 0.72% | 2.02 / 4.18% | 1.19 / 1.84% |
-| vout_vct06 | at least 0.95 V | 0.998 / 1.019 V | 1.023 / 1.007 V | 0.979 / 1.002 V |
+| f_vct05 | 0.5 to 1.6 MHz | 0.701 / 0.814 MHz | 0.837 / 0.962 MHz | 0.727 / 0.846 MHz |
+| f_linearity | at most 8% | 1.21 / 0.72% | 1.99 / 4.18% | 1.18 / 1.84% |
+| vout_vct06 | at least 0.95 V | 1.031 / 1.019 V | 1.022 / 1.007 V | 1.015 / 1.002 V |
 | power | at most 10 uW | 6.77 / 7.16 uW | | |
-| accept_tracking, accept_runts | at most 8%, none | 2.33%, 0 / 7.63%, 0 | | |
+| accept_tracking, accept_runts | at most 8%, none | 2.22%, 0 / 7.63%, 0 | | |
 | idd_off | at most 100 nA | | | 0.48 / 0.48 nA |
-| wake | at most 40 us | 19.89 / 17.09 us | 24.18 / 18.05 us | 18.74 / 16.37 us |
+| wake | at most 40 us | 19.90 / 17.09 us | 24.19 / 18.05 us | 18.75 / 16.37 us |
 | wake_cycles (own) | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 |
 | wake_rail (own) | at most 50 mV | 14.8 / 14.4 mV | 8.7 / 7.8 mV | 24.2 / 29.4 mV |
-| wake_vout03 (own) | at least 0.3 V | 0.313 / 0.332 V | 0.356 / 0.372 V | **0.296** / 0.321 V |
+| wake_vout03 (own) | at least 0.3 V | 0.350 / 0.332 V | 0.387 / 0.372 V | 0.334 / 0.321 V |
 | ring_start | at most 10 us | 0.30 / 0.22 us | 5.77 / 2.28 us | 0.10 / 0.10 us |
-| halt_idd (own) | at most 100 nA | | | 52.7 / 52.7 nA |
-| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.711 MHz | 0.852 MHz | 0.744 MHz |
+| halt_idd (own) | at most 100 nA | | | 53.3 / 52.7 nA |
+| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.710 MHz | 0.849 MHz | 0.743 MHz |
 | loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
 | lot_frequency (blocks, 30 samples) | at most 40% | | 23.5% (sample 9) | |
 | lot_linearity (blocks, 30 samples) | at most 8% | | 7.74% (sample 9) | |
-| lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2063 V, 0.2419 V | |
+| lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2068 V, 0.2419 V | |
 | vbst_slow (own, blocks) | at least 1.7 V | | 1.722 V | |
 
-wake_vout03 at fast on the drawn core was the one miss of that run. CFLY and COUT were then
-raised from 20 to 25 pF, and `signoff sim signoff/wasvco.toml clock05 pump06 wake linearity start
-accept` on the drawn core, with the benches' steps held to 8 ns, gave wake_vout03 0.350 / 0.387 /
-0.334 V at tt / slow / fast, with every other row of those benches met. The
-power row is taken at tt alone. core_f05 comes from `signoff run signoff/core.toml` in the CI run
-of 1c9b5aa, which also gave zero DRC errors in the kit's KLayout deck and an LVS match. The rows
-of `make review` (stress, collapse, restart, wake from VDD and from the worst power-up state, the
-blocks alone, halt and the booster) are not run in CI, whose budget is 120 core-minutes. They
-stand in `signoff/pending`, and doc/review_runs.rst gives their last figures, with the runs at
-the crossings of supply, process and temperature. CI itself took 136.3 core-minutes, over its
-budget of 120 (signoff/pending, ci_budget).
+Every row in the table is met. The power row is taken at tt alone. core_f05 comes from
+`signoff run signoff/core.toml`, which also gave zero DRC errors in the kit's KLayout deck and
+an LVS match. The rows of `make review` (stress, collapse, restart, wake from VDD and from the
+worst power-up state, the blocks alone, halt and the booster) are not run in CI, whose budget is
+120 core-minutes. They stand in `signoff/pending`, and doc/review_runs.rst gives their last
+figures, with the runs at the crossings of supply, process and temperature. The CI run of
+1c9b5aa took 136.3 core-minutes, over that budget (signoff/pending, ci_budget); the decks now
+step at most 8 ns and `make signoff` runs four jobs at a time (doc/failures.rst).
 
-doc/accept_tt.png plots f and f/VCT against the pin voltage from a `signoff sim` accept run at tt on
-the drawn core with the benches of e77f23b (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`;
-`make accept-plot` reruns it), whose figures were the same as CI's.
+doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of the
+**drawn** run above, on commit e4f31f5 (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`;
+`make accept-plot` reruns it).
 
 ![f against VCT, acceptance ramp at tt](doc/accept_tt.png)
 
-The drawn core, 41921 um2, from the GDS that `make layout` builds (picture by `make layout-plot`):
+The drawn core, 40301 um2, from the GDS that `make layout` builds (picture by `make layout-plot`):
 
 ![the drawn core](doc/core_layout.png)
 
