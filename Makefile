@@ -4,7 +4,7 @@ CELLS    := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all sequencer check signoff test accept-plot review crossings s4-held clean
+.PHONY: all sequencer check signoff test accept-plot review crossings s4-held s4-limit-held clean
 
 all: sequencer layout
 
@@ -24,14 +24,10 @@ build/wake_seq.spice: build/wake_seq.json wasvco/cellnet.py
 # SIGN-OFF AND TESTS
 check: signoff test
 
-# Four runs at a time: with all eight cores busy, each ngspice run took about
-# 1.45 times the processor time that it takes on a quiet machine (doc/failures.rst).
-SIGNOFF_JOBS ?= 4
-
 signoff: all
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	  signoff run $$config || exit 1; \
 	done
 
 test: all
@@ -88,6 +84,17 @@ s4-held: all
 	  signoff sim benches/review.toml collapse --corner $$corner -j 2 > collapse.$$corner.log 2>&1; \
 	  tail -n 12 collapse.$$corner.log; \
 	done
+
+# collapse_high at slow on a copy whose S4 comparator and output limit are both
+# held, so S4 closes while VOUT is over its limit; collapse_high_back must fail
+# there (doc/review_runs.rst)
+s4-limit-held: all
+	rm -rf build/s4_limit_held && mkdir -p build/s4_limit_held
+	git ls-files | tar -cf - -T - | tar -xf - -C build/s4_limit_held
+	cd build/s4_limit_held && patch -p1 < tests/cases/review/s4_and_limit_held.patch && $(MAKE) -s sequencer layout
+	cd build/s4_limit_held && signoff sim benches/review.toml collapse --corner slow \
+	  --at vsource=1.16 --at vstored=2.0 > collapse_high.slow.log 2>&1; \
+	  tail -n 12 collapse_high.slow.log
 
 clean:
 	rm -rf build

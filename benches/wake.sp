@@ -8,10 +8,9 @@ wasvco wake-up at VCT 0.3 V
 .param tstop={runscale*(vdd > 1.25 ? 31u : (vdd > 1.0 ? 32.5u : 35u))}
 .csparam tstop={tstop}
 .option trtol=0.3 klu
-* trtol 0.3 lets the whole macro run, with steps of at most 8 ns
-* (doc/failures.rst, whole macro). VOUT is taken over the fourth cycle after the
-* first phase. Ring cycles are counted by the post script, qualified cycles
-* only.
+* trtol 0.3 lets the whole macro run (doc/failures.rst, whole macro). VOUT is
+* taken over the fourth cycle after the first phase. Ring cycles are counted by
+* the post script, qualified cycles only.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -55,12 +54,13 @@ set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
 
-* The uic start keeps 2 ns steps: with 8 ns it stopped at slow with "Timestep too
-* small" at 6.8 us (doc/failures.rst, whole macro).
+* Steps of at most 2 ns: with 8 ns the run stopped with "Timestep too small",
+* from uic at slow at 6.8 us and from the operating point at tt at 4.2 us
+* (doc/failures.rst, whole macro).
 if worst > 0
   tran 10n $&tstop 0 2n uic
 else
-  tran 10n $&tstop 0 8n
+  tran 10n $&tstop 0 2n
 end
 wrdata wake.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 meas tran t_en when v(en)=$&half rise=1

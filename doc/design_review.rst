@@ -29,8 +29,9 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - misses f_vct05 at a crossing
      - Centre at 0.8 MHz at tt. A ring whose swing does not follow VDDI if the
        crossing still misses.
-     - clock05, pump06 and wake at the crossings, outside CI. Not run yet
-       (pending ``crossings``).
+     - clock05, pump06 and wake at the four crossings by ``make crossings``,
+       outside CI: every row met, f(0.5 V) 0.534 to 1.141 MHz
+       (doc/review_runs.rst)
    * - R3
      - Start and wake budgets added up to their limits with no margin.
      - blocks ring_start and wake
@@ -89,25 +90,25 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - Boost limited near 1.5 to 1.8 V, S4's gate held at 3.3 V, hv gate
        devices at least 0.6 um long.
      - ``stress_run`` and ``stress_vdd`` at every corner, by ``make review``
-       (doc/review_runs.rst). S4 still reaches 3.70 to 3.99 V across two
-       terminals, so the fault still holds (pending)
+       (doc/review_runs.rst): at most 3.18 V across two terminals of an hv
+       device, with S4's precharge limited (R21)
    * - R13
      - EN high with the source dark still draws about 1 uA from VDD.
      - defeats the halt
      - Two rails. VDDA keeps only the reference, the comparator and the clamp
        drivers. VDDI feeds the rest and is off while halted.
-     - ``halt`` at fast (row halt_idd), in CI
+     - ``halt`` at fast (row halt_idd), by ``make review``
    * - R14
      - EN rising removes the sequencer reset before its flip-flops have a supply,
        so RDY can come up high.
      - breaks the eight-cycle rule
      - BIASOK holds RUN low until the reference is valid, and a power-on delay
        on VDDI holds the sequencer reset until VDDI is valid.
-     - ``wake`` (in CI) and ``wakevdd`` (by ``make review``) count ring cycles
-       before the first phase (rows wake_cycles, wakevdd_cycles). The
-       flip-flops start in ngspice's one power-up state: .ic does not reach a
-       transient operating point, so their worst state is not run yet (pending
-       ``wake_worst_state``).
+     - ``wake`` (in CI) and ``wakevdd`` (by ``make review``) count qualified
+       ring cycles before the first phase (rows wake_cycles, wakevdd_cycles).
+       ``wakeworst`` (by ``make review``) starts the flip-flops leaning to RDY
+       high and count 7 from tran with uic (rows wakeworst_cycles,
+       wakeworst_time)
    * - R15
      - At 0.9 V with VOUT near 2.0 V, both S4 comparator inputs are above every
        internal rail.
@@ -133,7 +134,7 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - breaks the hv gate limit
      - Stress rows at every corner at VDD 1.32 V.
      - ``stress_run`` and ``stress_vdd`` at every corner at 1.32 V, by
-       ``make review`` (pending while S4's gate passes 3.3 V)
+       ``make review``
    * - R19
      - At the slow crossing VOUT and the wake have no margin.
      - misses vout_vct06 at a crossing
@@ -181,7 +182,10 @@ benches and figures once it ran at every corner. A finding whose bench does not 
        returns. The macro's own draw alone would need about 300 us of
        simulation to take the reservoir to the stop.
      - ``collapse`` by ``make review``, and once a copy with the S4
-       comparator held in its closing state (doc/review_runs.rst)
+       comparator held in its closing state (doc/review_runs.rst): the
+       collapse rows failed there at tt and slow, but collapse_high_back did
+       not, since above the output limit S4 does not switch (pending
+       ``s4_held_collapse_high``)
    * - R24
      - The OTA's 0.5/8 um load mirror gives about 2.8 mV of offset sigma, which
        moves f/VCT at 0.3 V by 2.3%, on top of 6.41% at slow.

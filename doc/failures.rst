@@ -435,12 +435,21 @@ at 0.187 V.
   whose steps are set by its own error control, took 31, 37 and 32 s with 10,
   20 and 40 ns and keeps 10 ns. Second, processor time grows with the
   machine's load: wake at fast, with 8 ns steps, took 238 s beside three other
-  runs and 346 s among eight runs on the eight cores. ``make signoff`` now
-  runs signoff with four jobs.
+  runs and 346 s among eight runs on the eight cores. ``make signoff`` then
+  ran signoff with four jobs, but in the CI run of commit 542ddbc
+  signoff/wasvco.toml took 2056 s of wall time, and its ngspice runs took as long
+  as under heavier load (pump06 615 to 647 s and clock05 476 to 532 s, against
+  586 and 434 s at tt with six to eight runs on the machine), so it runs on
+  every core again.
 - wakeworst at slow, the wake deck started from uic in the worst state of the
   flip-flops, stopped with "Timestep too small" at 6.77 us with steps of at
   most 8 ns (``signoff sim benches/review.toml wakeworst``). Its uic start
-  keeps 2 ns steps.
+  kept 2 ns steps. The CI run of commit 542ddbc then lost wake at tt the same
+  way, at 4.22 us on VCT, with the repaired stop comparator in the drawn core,
+  although wake at tt with 8 ns steps had run to the end on the core before
+  that repair. The wake deck steps at most 2 ns again; clock05, pump06,
+  accept, linearity and start keep 8 ns, having run at every corner in both
+  runs.
 - doubler_back at tt stopped with "Timestep too small" on VBST at 4.0 us once
   CFLY was 25 pF, under steps of at most 10 ns. A copy of the deck with 5 ns
   steps ran to the end (0.0163 and 0.0262 nC), as did one with trtol 0.3 for

@@ -49,10 +49,14 @@ Runs named in the table:
 
 - **drawn**: `signoff sim signoff/wasvco.toml clock05 pump06 wake linearity start accept -j 6`
   on commit e4f31f5 on 2026-12-23, the drawn core with CFLY and COUT at 25 pF and steps of at
-  most 8 ns. idd_off and the lot rows on the vtoi and ring schematics come from the CI run of
-  commit 1c9b5aa (`.ci/run` on a clean clone), which those changes do not touch. halt_idd,
-  core_f05, lot_stop and lot_restart come from `signoff sim` and `signoff run signoff/core.toml`
-  runs with the stop comparator of commit cdb2e56 (doc/failures.rst). signoff's table calls the
+  most 8 ns. idd_off and the lot rows come from the CI run of commit 542ddbc (`.ci/run` on a
+  clean clone), which lost wake at tt to a step-size failure (doc/failures.rst). Its other
+  figures differ from the run above by at most 0.001 MHz in f_vct05, 1.1 mV in vout_vct06,
+  0.07 points in f_linearity and accept_tracking, and 0.14 us in ring_start. The wake rows come
+  from `signoff sim signoff/wasvco.toml wake` with the wake deck back at 2 ns steps, on the
+  commit that follows 542ddbc. halt_idd and core_f05 come from
+  `signoff sim` and `signoff run signoff/core.toml` runs with the stop comparator of commit
+  cdb2e56. signoff's table calls the
   whole-macro rows "met on the schematic" because the blocks outside the core are schematics.
 - **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
   still simulated from its schematic and CFLY and COUT were 20 pF. pump06 at slow timed out
@@ -68,16 +72,16 @@ Runs named in the table:
 | power | at most 10 uW | 6.77 / 7.16 uW | | |
 | accept_tracking, accept_runts | at most 8%, none | 2.22%, 0 / 7.63%, 0 | | |
 | idd_off | at most 100 nA | | | 0.48 / 0.48 nA |
-| wake | at most 40 us | 19.90 / 17.09 us | 24.19 / 18.05 us | 18.75 / 16.37 us |
+| wake | at most 40 us | 19.87 / 17.09 us | 24.29 / 18.05 us | 18.75 / 16.37 us |
 | wake_cycles (own) | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 |
-| wake_rail (own) | at most 50 mV | 14.8 / 14.4 mV | 8.7 / 7.8 mV | 24.2 / 29.4 mV |
-| wake_vout03 (own) | at least 0.3 V | 0.350 / 0.332 V | 0.387 / 0.372 V | 0.334 / 0.321 V |
+| wake_rail (own) | at most 50 mV | 14.4 / 14.4 mV | 8.4 / 7.8 mV | 24.0 / 29.4 mV |
+| wake_vout03 (own) | at least 0.3 V | 0.350 / 0.332 V | 0.386 / 0.372 V | 0.334 / 0.321 V |
 | ring_start | at most 10 us | 0.30 / 0.22 us | 5.77 / 2.28 us | 0.10 / 0.10 us |
 | halt_idd (own) | at most 100 nA | | | 53.3 / 52.7 nA |
 | core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.710 MHz | 0.849 MHz | 0.743 MHz |
 | loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
-| lot_frequency (blocks, 30 samples) | at most 40% | | 23.5% (sample 9) | |
-| lot_linearity (blocks, 30 samples) | at most 8% | | 7.74% (sample 9) | |
+| lot_frequency (blocks, 30 samples) | at most 40% | | 19.5% (sample 2) | |
+| lot_linearity (blocks, 30 samples) | at most 8% | | 4.79% (sample 15) | |
 | lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2068 V, 0.2419 V | |
 | vbst_slow (own, blocks) | at least 1.7 V | | 1.722 V | |
 
@@ -87,8 +91,8 @@ an LVS match. The rows of `make review` (stress, collapse, restart, wake from VD
 worst power-up state, the blocks alone, halt and the booster) are not run in CI, whose budget is
 120 core-minutes. They stand in `signoff/pending`, and doc/review_runs.rst gives their last
 figures, with the runs at the crossings of supply, process and temperature. The CI run of
-1c9b5aa took 136.3 core-minutes, over that budget (signoff/pending, ci_budget); the decks now
-step at most 8 ns and `make signoff` runs four jobs at a time (doc/failures.rst).
+1c9b5aa took 136.3 core-minutes, over that budget (signoff/pending, ci_budget); most decks now
+step at most 8 ns (doc/failures.rst).
 
 doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of the
 **drawn** run above, on commit e4f31f5 (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`;
