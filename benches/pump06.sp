@@ -11,8 +11,8 @@ wasvco doubler output and supply power at VCT 0.6 V, 2 uA
 * trtol 0.3 lets the whole macro run, with steps of at most 8 ns
 * (doc/failures.rst, whole macro). VOUT and the supply are taken over cycles 8
 * to 10 after the first doubler phase. VOUT is still rising there (its minimum
-* sits at the start of the window, and its mean over cycles 4 to 8 was up to 60
-* mV lower at slow), so the minimum reads low, on the safe side of the limit.
+* sits at the start of the window, and its mean over cycles 4 to 8 was up to
+* 60 mV lower at slow), so the minimum reads low, on the safe side of the limit.
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}

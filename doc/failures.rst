@@ -454,3 +454,8 @@ at 0.187 V.
   CFLY was 25 pF, under steps of at most 10 ns. A copy of the deck with 5 ns
   steps ran to the end (0.0163 and 0.0262 nC), as did one with trtol 0.3 for
   its first part. The deck now steps at most 5 ns.
+- The CI run of commit ce2fd90 lost accept at tt to signoff's 15-minute
+  time-out, while a ninth run, the held-limit copy of ``make s4-limit-held``,
+  shared the eight cores. accept had taken 804 s in the CI run of 542ddbc and
+  about 830 s in that of 1c9b5aa. Its time-out is now 20 minutes; the run
+  itself is no longer.

@@ -155,8 +155,15 @@ the 0.1 nC of collapse_high_back, and RUN had not fallen by 60 us, with VCT at
 1.86 V at slow), the doubler stops switching S4, so a held S4 comparator has
 little charge to return there.
 collapse_high_back therefore guards the output limit rather than the
-comparator, and this copy does not show that it can fail
-(signoff/pending, s4_held_collapse_high).
+comparator, and this copy does not show that it can fail.
+
+``make s4-limit-held`` runs collapse_high at slow on a second copy whose
+output limit is held as well (tests/cases/review/s4_and_limit_held.patch), so
+that S4 closes in every PH2 with VOUT at 2.0 V. The copy was made from the
+tree of commit ce2fd90 as that target does. Its run had not finished after the
+30 minutes allowed, with the eight runs of a CI run sharing the machine, so
+collapse_high_back is still not shown able to fail (signoff/pending,
+s4_held_collapse_high).
 
 Crossings
 ---------

@@ -115,8 +115,9 @@ make check          # builds from source, runs signoff on every configuration, r
 
 The acceptance bench takes about 12 minutes of one core. `make review` runs the benches that CI
 leaves out (benches/review.toml), `make crossings` runs clock05, pump06 and wake at the four
-crossings of benches/crossings.toml, and `make s4-held` runs the collapse bench on a copy whose
-S4 comparator is held closing (doc/review_runs.rst). Each takes over half an hour of wall time.
+crossings of benches/crossings.toml. `make s4-held` runs the collapse bench on a copy whose
+S4 comparator is held closing, and `make s4-limit-held` runs collapse_high on a copy whose output
+limit is held too (doc/review_runs.rst). Each takes over half an hour of wall time.
 
 `make check` is the test command that CI runs (`.ci/run`). It needs ngspice, Yosys, Magic,
 KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool.
