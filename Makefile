@@ -34,12 +34,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 accept-plot: all
-	signoff sim signoff/wasvco.toml accept --corner tt
-	$(PYTHON) -m wasvco.plot_accept build/signoff/wasvco.sim.accept/spec/accept/tt doc/accept_tt.png
+	signoff sim benches/review.toml accept --corner tt
+	$(PYTHON) -m wasvco.plot_accept build/signoff/review.sim.accept/spec/accept/tt doc/accept_tt.png
 
 # Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
+REVIEW := accept wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
 
 review: all
 	mkdir -p build/review
@@ -74,12 +74,19 @@ layout:
 layout-plot: layout
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-python3} layout/plot.py build/core.gds doc/core_layout.png
 
+# REVIEW COPIES
+# $(call patched_copy,FOLDER,PATCH): the tracked tree copied to FOLDER, the
+# deliberate test bug in PATCH applied, and the copy's sequencer and core built
+define patched_copy
+rm -rf $(1) && mkdir -p $(1)
+git ls-files | tar -cf - -T - | tar -xf - -C $(1)
+cd $(1) && patch -p1 < $(2) && $(MAKE) -s sequencer layout
+endef
+
 # collapse on a copy whose S4 comparator is held in its closing state; its rows
 # must fail there while VOUT is under the output limit (doc/review_runs.rst)
 s4-held: all
-	rm -rf build/s4_held && mkdir -p build/s4_held
-	git ls-files | tar -cf - -T - | tar -xf - -C build/s4_held
-	cd build/s4_held && patch -p1 < tests/cases/review/s4_comparator_held.patch && $(MAKE) -s sequencer layout
+	$(call patched_copy,build/s4_held,tests/cases/review/s4_comparator_held.patch)
 	cd build/s4_held && for corner in tt slow; do \
 	  signoff sim benches/review.toml collapse --corner $$corner -j 2 > collapse.$$corner.log 2>&1; \
 	  tail -n 12 collapse.$$corner.log; \
@@ -89,9 +96,7 @@ s4-held: all
 # held, so S4 closes while VOUT is over its limit; collapse_high_back must fail
 # there (doc/review_runs.rst)
 s4-limit-held: all
-	rm -rf build/s4_limit_held && mkdir -p build/s4_limit_held
-	git ls-files | tar -cf - -T - | tar -xf - -C build/s4_limit_held
-	cd build/s4_limit_held && patch -p1 < tests/cases/review/s4_and_limit_held.patch && $(MAKE) -s sequencer layout
+	$(call patched_copy,build/s4_limit_held,tests/cases/review/s4_and_limit_held.patch)
 	cd build/s4_limit_held && signoff sim benches/review.toml collapse --corner slow \
 	  --at vsource=1.16 --at vstored=2.0 > collapse_high.slow.log 2>&1; \
 	  tail -n 12 collapse_high.slow.log

@@ -3,7 +3,7 @@ wasvco drawn core alone, frequency at VCT 0.5 V
 .include circuits/rails.spice
 .csparam vdd={vdd}
 .option trtol=0.3 klu
-* trtol 0.3 and steps of at most 2 ns keep Newton from running away at the
+* trtol 0.3 and steps of at most 8 ns keep Newton from running away at the
 * ring's edges (doc/failures.rst, whole macro). KLU is used because the
 * extracted coupling capacitors fill in the sparse matrix: without it, 136 of
 * 155 s of a 4 us run went into factoring.
@@ -34,11 +34,11 @@ CCLK clk 0 100f
 set num_threads=1
 let half = vdd/2
 save v(clk) v(run)
-* On the drawn core RUN rises under 1 us after EN at tt and fast and about
-* 9 us after it at slow (START charges from under one reference unit), so the
-* four timed cycles start 3 us after RUN rises. At 0.5 MHz they end 11 us
-* after RUN.
-tran 2n 36u
+* On the drawn core RUN rises under 1 us after EN at tt and fast and 5 to 9 us
+* after it at slow (START charges from under one reference unit), so the four
+* timed cycles start 3 us after RUN rises. At 0.5 MHz they end 11 us after
+* RUN, by 21 us at slow.
+tran 10n 26u 0 8n
 meas tran trun when v(run)=$&half rise=1
 let run_us = (trun - 1u) * 1e6
 print run_us

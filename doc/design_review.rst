@@ -184,8 +184,9 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - ``collapse`` by ``make review``, and once a copy with the S4
        comparator held in its closing state (doc/review_runs.rst): the
        collapse rows failed there at tt and slow, but collapse_high_back did
-       not, since above the output limit S4 does not switch (pending
-       ``s4_held_collapse_high``)
+       not, since above the output limit S4 does not switch; a second copy
+       with the output limit held too failed collapse_high_back and
+       collapse_high_run at slow (``make s4-limit-held``)
    * - R24
      - The OTA's 0.5/8 um load mirror gives about 2.8 mV of offset sigma, which
        moves f/VCT at 0.3 V by 2.3%, on top of 6.41% at slow.

@@ -4,7 +4,7 @@ Review runs outside CI
 CI has a budget of 120 core-minutes, and the benches of the locked rows take
 most of it. The benches below answer findings of the design review
 (doc/design_review.rst), check one block alone, or were moved out of CI for its
-budget (halt and clkgen). They are run by ``make review``, each through
+budget (halt, clkgen and accept). They are run by ``make review``, each through
 ``signoff sim benches/review.toml BENCH`` at every corner that its rows name.
 Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so
 it lists them in ``signoff/pending`` with the figures below, met or not.
@@ -30,6 +30,13 @@ Review benches
      - rows
      - commit
      - time, s
+   * - accept
+     - locked row
+     - tt only: f/VCT within 2.15% of its mean over 23 cycles from VCT 0.308
+       to 0.989 V; no runt after the first phase
+     - accept_tracking, accept_runts: met
+     - 0ddf214
+     - 793
    * - wakevdd
      - R14
      - VDD at 90% to the first phase 19.46 / 23.02 / 14.60 us; 8 / 8 / 8 ring
@@ -53,11 +60,11 @@ Review benches
      - 495
    * - collapse
      - R4
-     - 0.0099 / 0.0111 / 0.0129 nC pushed back; RUN fell at every corner, the
-       run ending at 40.2 / 53.8 / 38.9 us
+     - 0.0099 / 0.0111 / 0.0147 nC pushed back; RUN fell at every corner, the
+       run ending at 40.2 / 53.8 / 36.5 us
      - collapse_back, collapse_run: met
-     - cdb2e56, fast 22cd06e
-     - tt 900 or less / 1033 / 552
+     - cdb2e56, fast 0ddf214
+     - tt 900 or less / 1033 / 726
    * - collapse_high
      - R15
      - slow only: 0.0258 nC pushed back; RUN fell, the run ending at 55.8 us
@@ -121,9 +128,11 @@ most 5 ns.
 The operating point of the whole macro does not converge with the extracted
 core in collapse and restart at tt and slow, and the transient fallback fails
 as well. Both decks start from ``uic`` with VCT and VOUT set by ``.ic``. The
-collapse run at fast had converged and was not repeated, so its figures come
-from the deck and comparator of commit 22cd06e. The tt figures come from one
-run of the repaired comparator, whose time was not recorded.
+tt figures come from one run of the repaired comparator, whose time was not
+recorded. The fast figures come from ``signoff sim benches/review.toml
+collapse --corner fast`` on the tree of commit 0ddf214, which also ran the
+collapse_high point at fast, outside its row's corners: 0.0254 nC pushed back,
+RUN falling and the run ending at 38.2 us (1001 s).
 
 At slow the fade starts at 28 us, so RUN falls near 50 us even on the
 schematic, and collapse and collapse_high there take 17 and 24 minutes.
@@ -155,15 +164,17 @@ the 0.1 nC of collapse_high_back, and RUN had not fallen by 60 us, with VCT at
 1.86 V at slow), the doubler stops switching S4, so a held S4 comparator has
 little charge to return there.
 collapse_high_back therefore guards the output limit rather than the
-comparator, and this copy does not show that it can fail.
+comparator, and this copy does not show that it can fail; the copy below does.
 
 ``make s4-limit-held`` runs collapse_high at slow on a second copy whose
 output limit is held as well (tests/cases/review/s4_and_limit_held.patch), so
 that S4 closes in every PH2 with VOUT at 2.0 V. The copy was made from the
-tree of commit ce2fd90 as that target does. Its run had not finished after the
-30 minutes allowed, with the eight runs of a CI run sharing the machine, so
-collapse_high_back is still not shown able to fail (signoff/pending,
-s4_held_collapse_high).
+tree of commit 0ddf214 as that target does. It pushed 1.285 nC back into VCT
+over the fade, thirteen times the 0.1 nC of collapse_high_back, and RUN did
+not fall, with VCT held at 0.306 V at 60 us, so collapse_high_back and
+collapse_high_run failed as they must. The run took 1772 s of the 30 minutes
+that collapse may take, with three to six other runs on the machine; an
+earlier attempt beside a CI run did not finish within them.
 
 Crossings
 ---------
