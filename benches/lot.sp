@@ -35,10 +35,12 @@ save v(clk) v(vct)
 
 * The ring starts about 3 us after EN, and IRING takes until about 8 us at slow
 * to settle within 1% while the reference settles. Each window holds two cycles
-* of a sample 40% under the slow corner's frequency (0.98 MHz at 0.5 V).
+* of a sample 40% under the slow corner's frequency (0.98 MHz at 0.5 V). The
+* mismatch-free run measures 0.5 V alone, and its 13 us hold the window down to
+* 0.75 MHz.
 let tstop = 30e-6
 if points < 2
-  let tstop = 14.5e-6
+  let tstop = 13e-6
 end
 tran 10n $&tstop
 

@@ -31,7 +31,8 @@ set num_threads=1
 let half = vdd/2
 let high = 0.9*vdd
 save v(en) v(clki) v(run) v(vddi)
-tran 5n 20u 0 8n
+* A start up to 12 us after EN is still measured.
+tran 5n 14u 0 8n
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_ring when v(clki)=$&high rise=1

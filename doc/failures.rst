@@ -457,5 +457,24 @@ at 0.187 V.
 - The CI run of commit ce2fd90 lost accept at tt to signoff's 15-minute
   time-out, while a ninth run, the held-limit copy of ``make s4-limit-held``,
   shared the eight cores. accept had taken 804 s in the CI run of 542ddbc and
-  about 830 s in that of 1c9b5aa. Its time-out is now 20 minutes; the run
-  itself is no longer.
+  about 830 s in that of 1c9b5aa. Its time-out was raised to 20 minutes, and
+  the bench later moved to ``make review`` (next entry).
+- CI took 137.3 core-minutes in the run of b65a3d8, still over its budget of
+  120. The acceptance ramp, 686 to 830 s of one core in CI runs and the one
+  run whose time-out had been raised above the 15 minutes allowed for one run
+  in CI, moved to ``make review``, where it gave 2.15% and no runt at tt (doc/review_runs.rst).
+  core05 ran 36 us with steps of 2 ns, 15 us past its last edge at slow; it
+  now runs 26 us with steps of at most 8 ns, in 53 s a corner against 95 s,
+  and gave 0.70905 / 0.84843 / 0.74197 MHz at tt / slow / fast against
+  0.70982 / 0.84906 / 0.74252 MHz. start now runs 14 us instead of 20, and the
+  lot's mismatch-free run 13 us instead of 14.5, with the same figures.
+  Three ways to shorten the whole-macro decks failed and were dropped. The
+  wake deck with steps of at most 4 ns stopped with "Timestep too small" at
+  4.22 us at tt, as with 8 ns. clock05 at tt with trtol 0.5 and with trtol 1
+  stopped at the same instant. An iteration limit of 30 (itl4) left clock05's
+  111513 iterations and 9961 rejected steps unchanged. At that instant the
+  power-on reset's output falls through 0.7 V at about 3 mV/ns while SEQEN
+  regenerates from 0.01 to 0.33 V within 35 ns, and only short steps follow
+  it. KLU made a lot sample slower (42 s against 35 s). In a quiet machine
+  clock05 at tt took 399 s of processor time against 435 s in CI's run of
+  b65a3d8, so CI's load adds about 9%.

@@ -94,9 +94,9 @@ figures, with the runs at the crossings of supply, process and temperature. The 
 1c9b5aa took 136.3 core-minutes, over that budget (signoff/pending, ci_budget); most decks now
 step at most 8 ns (doc/failures.rst).
 
-doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of the
-**drawn** run above, on commit e4f31f5 (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`;
-`make accept-plot` reruns it).
+doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of
+`signoff sim benches/review.toml accept --corner tt` on the tree of commit 0ddf214, on the drawn
+core (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`; `make accept-plot` reruns it).
 
 ![f against VCT, acceptance ramp at tt](doc/accept_tt.png)
 
