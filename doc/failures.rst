@@ -477,4 +477,8 @@ at 0.187 V.
   regenerates from 0.01 to 0.33 V within 35 ns, and only short steps follow
   it. KLU made a lot sample slower (42 s against 35 s). In a quiet machine
   clock05 at tt took 399 s of processor time against 435 s in CI's run of
-  b65a3d8, so CI's load adds about 9%.
+  b65a3d8, so CI's load adds about 9%. The CI run of df0e1e1 then took
+  121.3 core-minutes and 1013 s of wall time, still over the budget, so the
+  linearity bench (1000 s of the three corners there) moved to ``make
+  review`` as well. CI still sees the clock's tracking in part, through
+  clock05 at every corner and the lot's three points in each sample.

@@ -4,7 +4,7 @@ Review runs outside CI
 CI has a budget of 120 core-minutes, and the benches of the locked rows take
 most of it. The benches below answer findings of the design review
 (doc/design_review.rst), check one block alone, or were moved out of CI for its
-budget (halt, clkgen and accept). They are run by ``make review``, each through
+budget (halt, clkgen, accept and linearity). They are run by ``make review``, each through
 ``signoff sim benches/review.toml BENCH`` at every corner that its rows name.
 Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so
 it lists them in ``signoff/pending`` with the figures below, met or not.
@@ -30,6 +30,13 @@ Review benches
      - rows
      - commit
      - time, s
+   * - linearity
+     - locked row
+     - f/VCT within 1.26 / 1.96 / 1.17% of its mean over the eight steps
+       from 0.3 to 1.0 V
+     - f_linearity: met
+     - df0e1e1, in CI
+     - 328 / 337 / 335
    * - accept
      - locked row
      - tt only: f/VCT within 2.15% of its mean over 23 cycles from VCT 0.308

@@ -47,38 +47,36 @@ stage nodes.
 
 Runs named in the table:
 
-- **drawn**: `signoff sim signoff/wasvco.toml clock05 pump06 wake linearity start accept -j 6`
-  on commit e4f31f5 on 2026-12-23, the drawn core with CFLY and COUT at 25 pF and steps of at
-  most 8 ns. idd_off and the lot rows come from the CI run of commit 542ddbc (`.ci/run` on a
-  clean clone), which lost wake at tt to a step-size failure (doc/failures.rst). Its other
-  figures differ from the run above by at most 0.001 MHz in f_vct05, 1.1 mV in vout_vct06,
-  0.07 points in f_linearity and accept_tracking, and 0.14 us in ring_start. The wake rows come
-  from `signoff sim signoff/wasvco.toml wake` with the wake deck back at 2 ns steps, on the
-  commit that follows 542ddbc. halt_idd and core_f05 come from
-  `signoff sim` and `signoff run signoff/core.toml` runs with the stop comparator of commit
-  cdb2e56. signoff's table calls the
-  whole-macro rows "met on the schematic" because the blocks outside the core are schematics.
+- **drawn**: the CI run of commit df0e1e1 on 2026-12-24 (`.ci/run` on a clean clone), with
+  the drawn core, CFLY and COUT at 25 pF and the repaired stop comparator. core_f05 comes from
+  its `signoff run signoff/core.toml`. That run still held the linearity bench, which has since
+  moved to `make review`. accept_tracking and accept_runts come from `signoff sim
+  benches/review.toml accept --corner tt` on the tree of commit 0ddf214, halt_idd from
+  `signoff sim benches/review.toml halt --corner fast` on commit cdb2e56 (doc/review_runs.rst).
+  signoff's table calls the whole-macro rows "met on the schematic" because the blocks outside
+  the core are schematics.
 - **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
   still simulated from its schematic and CFLY and COUT were 20 pF. pump06 at slow timed out
   there, so its figure comes from a `signoff sim` run of the same deck on commit e0559f5.
 - **blocks**: rows whose benches take the blocks alone (vtoi, ring, stopcmp, clkgen) have one
-  figure.
+  figure. loop_margin and the lot rows come from the CI run of df0e1e1, vbst_slow from
+  `signoff sim benches/review.toml clkgen` on commit e4f31f5.
 
 | row | limit | tt (drawn / schematic) | slow (drawn / schematic) | fast (drawn / schematic) |
 |---|---|---|---|---|
-| f_vct05 | 0.5 to 1.6 MHz | 0.701 / 0.814 MHz | 0.837 / 0.962 MHz | 0.727 / 0.846 MHz |
-| f_linearity | at most 8% | 1.21 / 0.72% | 1.99 / 4.18% | 1.18 / 1.84% |
-| vout_vct06 | at least 0.95 V | 1.031 / 1.019 V | 1.022 / 1.007 V | 1.015 / 1.002 V |
-| power | at most 10 uW | 6.77 / 7.16 uW | | |
-| accept_tracking, accept_runts | at most 8%, none | 2.22%, 0 / 7.63%, 0 | | |
+| f_vct05 | 0.5 to 1.6 MHz | 0.700 / 0.814 MHz | 0.836 / 0.962 MHz | 0.726 / 0.846 MHz |
+| f_linearity | at most 8% | 1.26 / 0.72% | 1.96 / 4.18% | 1.17 / 1.84% |
+| vout_vct06 | at least 0.95 V | 1.032 / 1.019 V | 1.021 / 1.007 V | 1.014 / 1.002 V |
+| power | at most 10 uW | 6.74 / 7.16 uW | | |
+| accept_tracking, accept_runts | at most 8%, none | 2.15%, 0 / 7.63%, 0 | | |
 | idd_off | at most 100 nA | | | 0.48 / 0.48 nA |
 | wake | at most 40 us | 19.87 / 17.09 us | 24.29 / 18.05 us | 18.75 / 16.37 us |
 | wake_cycles (own) | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 |
 | wake_rail (own) | at most 50 mV | 14.4 / 14.4 mV | 8.4 / 7.8 mV | 24.0 / 29.4 mV |
-| wake_vout03 (own) | at least 0.3 V | 0.350 / 0.332 V | 0.386 / 0.372 V | 0.334 / 0.321 V |
-| ring_start | at most 10 us | 0.30 / 0.22 us | 5.77 / 2.28 us | 0.10 / 0.10 us |
+| wake_vout03 (own) | at least 0.3 V | 0.349 / 0.332 V | 0.386 / 0.372 V | 0.334 / 0.321 V |
+| ring_start | at most 10 us | 0.29 / 0.22 us | 5.91 / 2.28 us | 0.10 / 0.10 us |
 | halt_idd (own) | at most 100 nA | | | 53.3 / 52.7 nA |
-| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.710 MHz | 0.849 MHz | 0.743 MHz |
+| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.709 MHz | 0.848 MHz | 0.742 MHz |
 | loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
 | lot_frequency (blocks, 30 samples) | at most 40% | | 19.5% (sample 2) | |
 | lot_linearity (blocks, 30 samples) | at most 8% | | 4.79% (sample 15) | |
@@ -87,12 +85,12 @@ Runs named in the table:
 
 Every row in the table is met. The power row is taken at tt alone. core_f05 comes from
 `signoff run signoff/core.toml`, which also gave zero DRC errors in the kit's KLayout deck and
-an LVS match. The rows of `make review` (stress, collapse, restart, wake from VDD and from the
-worst power-up state, the blocks alone, halt and the booster) are not run in CI, whose budget is
-120 core-minutes. They stand in `signoff/pending`, and doc/review_runs.rst gives their last
-figures, with the runs at the crossings of supply, process and temperature. The CI run of
-1c9b5aa took 136.3 core-minutes, over that budget (signoff/pending, ci_budget); most decks now
-step at most 8 ns (doc/failures.rst).
+an LVS match. The rows of `make review` (linearity, the acceptance ramp, stress, collapse,
+restart, wake from VDD and from the worst power-up state, the blocks alone, halt and the
+booster) are not run in CI, whose budget is 120 core-minutes. They stand in `signoff/pending`,
+and doc/review_runs.rst gives their last figures, with the runs at the crossings of supply,
+process and temperature. The CI run of df0e1e1 took 121.3 core-minutes with the linearity
+bench still in it (doc/failures.rst).
 
 doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of
 `signoff sim benches/review.toml accept --corner tt` on the tree of commit 0ddf214, on the drawn
@@ -138,4 +136,4 @@ CI prints with its reasons.
 | wasvco/ | measurements on simulation output, the lot runner and the sequencer's SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the failure notes, the review runs and plots |
-| tests/ | tests of the measurement code, planted faults and the review copy's patch (tests/cases/) |
+| tests/ | tests of the measurement code, planted faults and the review copies' patches (tests/cases/) |
