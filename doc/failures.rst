@@ -481,4 +481,5 @@ at 0.187 V.
   121.3 core-minutes and 1013 s of wall time, still over the budget, so the
   linearity bench (1000 s of the three corners there) moved to ``make
   review`` as well. CI still sees the clock's tracking in part, through
-  clock05 at every corner and the lot's three points in each sample.
+  clock05 at every corner and the lot's three points in each sample. The CI
+  run of 3665d1d then took 105.4 core-minutes and 900 s of wall time.

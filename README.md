@@ -90,7 +90,8 @@ restart, wake from VDD and from the worst power-up state, the blocks alone, halt
 booster) are not run in CI, whose budget is 120 core-minutes. They stand in `signoff/pending`,
 and doc/review_runs.rst gives their last figures, with the runs at the crossings of supply,
 process and temperature. The CI run of df0e1e1 took 121.3 core-minutes with the linearity
-bench still in it (doc/failures.rst).
+bench still in it, and that of 3665d1d, without it, 105.4 core-minutes and 900 s of wall time
+(doc/failures.rst).
 
 doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of
 `signoff sim benches/review.toml accept --corner tt` on the tree of commit 0ddf214, on the drawn
