@@ -24,22 +24,24 @@ build/wake_seq.spice: build/wake_seq.json wasvco/cellnet.py
 # SIGN-OFF AND TESTS
 check: signoff test
 
+# The core's sign-off runs on two cores beside the macro's, whose runs fill the
+# machine for the larger part of CI; its log follows the macro's.
 signoff: all
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	signoff run signoff/core.toml -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run signoff/wasvco.toml; wasvco=$$?; \
+	wait $$core; core=$$?; cat build/signoff-core.log; \
+	test $$wasvco -eq 0 && test $$core -eq 0
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 accept-plot: all
-	signoff sim benches/review.toml accept --corner tt
-	$(PYTHON) -m wasvco.plot_accept build/signoff/review.sim.accept/spec/accept/tt doc/accept_tt.png
+	signoff sim signoff/wasvco.toml accept --corner tt --out build/accept-plot
+	$(PYTHON) -m wasvco.plot_accept build/accept-plot/spec/accept/tt doc/accept_tt.png
 
 # Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := linearity accept wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
+REVIEW := wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
 
 review: all
 	mkdir -p build/review
