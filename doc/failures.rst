@@ -213,9 +213,14 @@ Whole macro
   with VDDI at 1.26 us and fell for 41 ns at 2.13 us while the ring started,
   and the power-on reset had already released the sequencer at 1.34 us. The
   single 0.15/8 um pull-up of POR carried about 0.45 uA, not the 40 nA
-  planned, so the release came 0.1 us after VDDI instead of about 1 us. Fixed
-  with eight such devices in series and 216 fF, which release the sequencer
-  about 1.6 us after VDDI at tt and 3.3 us at slow.
+  planned, so the release came 0.1 us after VDDI instead of about 1 us. Eight
+  such devices in series on 216 fF released it about 1.6 us after VDDI at tt
+  and 3.3 us at slow, but the nodes between them floated and swung below VSS
+  as VDDI rose. A single PMOS on 1.5 pF released it only 1.1 us after VDDI at
+  ss, 0 C and 1.32 V, and several times later at 0.9 V, because its current
+  follows VDD. POR now charges through 10 Mohm of rhigh (XRR, 6.8 to 13 Mohm
+  over the corners) onto 294 fF (XRC), about 2 us to VDDI/2 at tt and 2.7 us
+  at wcs (circuits/wasvco.spice).
 - The acceptance ramp was 300 us long; at the speed above that is over an hour,
   against the 15 minutes allowed for one simulation. The source now holds 0.31 V
   to 5 us, ramps to 1.25 V at 28 us and holds to 36 us; the 10 kohm and 1 nF source lags
