@@ -101,5 +101,13 @@ s4-limit-held: all
 	  --at vsource=1.16 --at vstored=2.0 > collapse_high.slow.log 2>&1; \
 	  tail -n 12 collapse_high.slow.log
 
+# dark at tt and fast on a copy whose stop comparator has lost its power-up
+# devices; its rows must fail there (doc/review_runs.rst)
+.PHONY: dark-undone
+dark-undone: all
+	$(call patched_copy,build/dark_undone,tests/cases/review/dark_fix_undone.patch)
+	cd build/dark_undone && signoff sim signoff/wasvco.toml dark --corner tt,fast -j 2 \
+	  > dark.log 2>&1; tail -n 12 dark.log
+
 clean:
 	rm -rf build

@@ -17,9 +17,21 @@ XMSB OUT GOB HB VDDA sg13_lv_pmos w=0.3u l=0.5u        $ feeds OUT while running
 * GAIN STAGE
 * STOP and OUT slew on nA and carry about 8 and 10 fF of wiring in the drawn core, so STOP has two
 * pull-up units and XMCN half the length, which also halves its gate load on OUT.
-XMCN STOP OUT VSS VSS sg13_lv_nmos w=0.3u l=4u         $ twice the W/L for two units keeps the diode's current density, so OUT trips where its VDS matches the diode's
+XMCN STOP OUT SINK VSS sg13_lv_nmos w=0.3u l=4u        $ twice the W/L for two units keeps the diode's current density, so OUT trips where its VDS matches the diode's
 XMCP STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u     $ one unit, drawn only while running
 XMCP2 STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u    $ second unit, so STOP's wiring charges at 6.6 nA
+
+* POWER-UP IN THE HALTED STATE
+* Until BIASOK, XMPU holds STOP at VDDA and XMFT opens XMCN's source, so GO
+* stays low and RUN rises only once VCT is above the restart threshold. BIASOK
+* can come 0.06 us after EN, while DA, which carries the mirror's 16 um2 of gate,
+* still lags OUT by microseconds. So XMPD lifts DA as VDDA steps up, until XMPK
+* has charged KICK, and the first stage then settles from the halted side.
+XMPU STOP BIASOK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u  $ hv, leaks little into STOP at fast
+XMFT SINK BIASOK VSS VSS sg13_hv_nmos w=0.3u l=0.5u    $ hv, under 1 mV at 6.6 nA with 0.9 V of gate at slow
+XCK KICK VSS cap_cmim w=3.7u l=3.7u                    $ 20 fF, holds KICK low as VDDA steps
+XMPK KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u      $ charges KICK in about 15 ns at fast and 35 ns at slow
+XMPD DA KICK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv, off and leaking pA into DA once KICK is at VDDA
 
 * OUTPUT LOGIC
 XI1P GO STOP VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv inverter, leaks little at fast

@@ -244,6 +244,7 @@ for {set unit 0} {$unit < $stop_pullup_count} {incr unit} {
 array_of lvp $stop_pair_w $stop_pair_l ABBA {
     A {s.DA VCT s.TAIL} B {s.OUT VREF s.TAIL}
 }
+fet lvp 0.3 10.0 {s.KICK VSS VDDA}
 
 group hvnwell VDD 1
 fet hvp $hdr_wp $hdr_l {ENB EN VDD}
@@ -278,14 +279,17 @@ fet hvp 0.3 0.5 {s.RUNB s.GO VDDA}
 fet hvp 1.0 0.5 {RUN s.RUNB VDDA}
 fet hvp 0.3 0.5 {s.GOB s.GO VDDA}
 fet hvp 0.3 0.5 {s.GO s.STOP VDDA}
+fet hvp 0.3 0.5 {s.STOP BIASOK VDDA}
+fet hvp 0.3 0.5 {s.DA s.KICK VDDA}
 
 # XMCN sits between the two devices of the inverter it drives, under XMB and
 # above XMLB, so that STOP and OUT stay short. In row 3 it gave them 10 and
 # 15 fF of wiring, and RUN fell 4 to 6 us late at tt.
 group psub VSS 1
-fet lvn 0.3 4.0 {s.STOP s.OUT VSS}
+fet lvn 0.3 4.0 {s.STOP s.OUT s.SINK}
 
 group hvpsub VSS
+fet hvn 0.3 0.5 {s.SINK BIASOK VSS}
 fet hvn 0.3 0.5 {s.GO s.STOP VSS}
 fet hvn 0.3 0.5 {s.GOB s.GO VSS}
 fet hvn 0.6 0.5 {s.NAND BIASOK VSS}
@@ -295,6 +299,9 @@ fet hvn $hdr_wn $hdr_l {ENB EN VSS}
 fet hvn $hdr_wn $hdr_l {ENI ENB VSS}
 fet hvn $hdr_wnand $hdr_l {HALT ENI hdr.TMID}
 fet hvn $hdr_wnand $hdr_l {hdr.TMID RUN VSS}
+
+group mim VSS
+mim 3.7 3.7 s.KICK
 
 # Reference mirror below the reference PMOS; comparator loads
 row
