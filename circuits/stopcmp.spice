@@ -28,7 +28,7 @@ XMCP2 STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u    $ second unit, so STOP's 
 * still lags OUT by microseconds. So XMPD lifts DA as VDDA steps up, until XMPK
 * has charged KICK, and the first stage then settles from the halted side.
 XMPU STOP BIASOK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u  $ hv, leaks little into STOP at fast
-XMFT SINK BIASOK VSS VSS sg13_hv_nmos w=0.3u l=0.5u    $ hv, under 1 mV at 6.6 nA with 0.9 V of gate at slow
+XMFT SINK BIASOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ LV, so BIASOK's 0.9 V at slow turns it fully on
 XCK KICK VSS cap_cmim w=3.7u l=3.7u                    $ 20 fF, holds KICK low as VDDA steps
 XMPK KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u      $ charges KICK in about 15 ns at fast and 35 ns at slow
 XMPD DA KICK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv, off and leaking pA into DA once KICK is at VDDA

@@ -66,6 +66,21 @@ Stop comparator
 - That comparator showed -25 mV of offset at fast, because the diode and output
   drain voltages differed. Fixed by sizing the gain-stage NMOS to the diode's
   current density.
+- With the source dark, EN rising pulsed RUN and gave one CLK edge (R28).
+  STOP started at 0 and charged on 6.6 nA, so GO was still high when BIASOK
+  came 0.06 to 0.2 us after EN. An hv PMOS holding STOP at VDDA until BIASOK,
+  with XMCN's source opened, was not enough at fast with VCT at 0.21 V (dark
+  bench, extracted core): DA carries the mirror's 16 um2 of gate and lagged,
+  so OUT stood at 0.68 V when BIASOK came, and RUN went high for 0.4 us
+  (76 pC from VDD, one CLK edge). At tt STOP dipped to 0.78 V. Lifting DA
+  until BIASOK fixed that, but the first stage then had to settle from
+  the lift after BIASOK, and ring_start at slow rose from 5.9 to 9.2 us.
+  DA is now lifted only while VDDA steps up (XMPD, timed by KICK), and the
+  first stage settles before BIASOK at every corner.
+- A lift of DA timed by one reference unit charging KICK lasted microseconds at
+  slow, where the reference crawls, and its tail held DA up, so OUT rose late
+  and ring_start at slow was 6.7 us. KICK is now charged by a long PMOS with
+  its gate at VSS, in about 15 to 35 ns.
 
 Ring oscillator
 ---------------

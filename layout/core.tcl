@@ -287,9 +287,9 @@ fet hvp 0.3 0.5 {s.DA s.KICK VDDA}
 # 15 fF of wiring, and RUN fell 4 to 6 us late at tt.
 group psub VSS 1
 fet lvn 0.3 4.0 {s.STOP s.OUT s.SINK}
+fet lvn 0.5 0.13 {s.SINK BIASOK VSS}
 
 group hvpsub VSS
-fet hvn 0.3 0.5 {s.SINK BIASOK VSS}
 fet hvn 0.3 0.5 {s.GO s.STOP VSS}
 fet hvn 0.3 0.5 {s.GOB s.GO VSS}
 fet hvn 0.6 0.5 {s.NAND BIASOK VSS}
