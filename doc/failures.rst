@@ -68,19 +68,32 @@ Stop comparator
   current density.
 - With the source dark, EN rising pulsed RUN and gave one CLK edge (R28).
   STOP started at 0 and charged on 6.6 nA, so GO was still high when BIASOK
-  came 0.06 to 0.2 us after EN. An hv PMOS holding STOP at VDDA until BIASOK,
-  with XMCN's source opened, was not enough at fast with VCT at 0.21 V (dark
-  bench, extracted core): DA carries the mirror's 16 um2 of gate and lagged,
-  so OUT stood at 0.68 V when BIASOK came, and RUN went high for 0.4 us
-  (76 pC from VDD, one CLK edge). At tt STOP dipped to 0.78 V. Lifting DA
-  until BIASOK fixed that, but the first stage then had to settle from
-  the lift after BIASOK, and ring_start at slow rose from 5.9 to 9.2 us.
-  DA is now lifted only while VDDA steps up (XMPD, timed by KICK), and the
-  first stage settles before BIASOK at every corner.
-- A lift of DA timed by one reference unit charging KICK lasted microseconds at
-  slow, where the reference crawls, and its tail held DA up, so OUT rose late
-  and ring_start at slow was 6.7 us. KICK is now charged by a long PMOS with
-  its gate at VSS, in about 15 to 35 ns.
+  came 0.06 to 0.2 us after EN. The copy with the fix undone shows it on the
+  dark bench (extracted core): 48 to 92 pC from VDD and one or two CLK edges
+  at tt and fast.
+- An hv PMOS holding STOP at VDDA until BIASOK, with XMCN's source opened, was
+  not enough with VCT at 0.21 V (dark, fast, extracted core). DA carries the
+  mirror's 16 um2 of gate and lags OUT at power-up, so OUT stood at 0.68 V when
+  BIASOK came, and RUN went high for 0.4 us (76 pC, one CLK edge). At tt STOP
+  dipped to 0.78 V. With STOP held for good, OUT fell below 0.2 V about
+  0.15 us after EN at fast (extracted core), 0.35 us at tt and 3 us at slow
+  (schematic), while BIASOK came at 0.06, 0.17 and 2.3 us.
+- Lifting DA until BIASOK kept OUT low, but the first stage then settled from
+  the lift after BIASOK, and ring_start rose to 9.20 us at slow and 1.77 us at
+  tt (start, extracted core). A lift through an hv PMOS on PBIAS, switched off
+  by BIASOK, never acted, since PBIAS follows VDDA within 10 ns (dark, tt and
+  fast, 0.21 V, schematic: RUN high, one CLK edge, 51 and 53 pC).
+- A lift timed by one reference unit charging KICK lasted microseconds at slow,
+  where the reference crawls, and its subthreshold tail held DA up, so OUT rose
+  late and ring_start at slow was 6.68 us (extracted core). KICK is now charged
+  by a long PMOS with its gate at VSS, in about 15 to 35 ns, so the lift is
+  strong at fast, where BIASOK is early, and small at slow.
+- Open: ring_start at slow is 6.37 us on the extracted core, over the 6 us
+  budget (5.91 us before the fix). The decision after BIASOK takes 0.15 us,
+  and BIASOK comes 0.3 us later. Before the fix STOP fell as the comparator
+  decided for VCT 0.3 V; held at VDDA, it leaves PBIAS about 12 mV higher
+  through the reference's start, and START climbs more slowly (stop, slow,
+  schematic: BIASOK at 2.85 us without XMPU and XMFT, 3.11 us with them).
 
 Ring oscillator
 ---------------
