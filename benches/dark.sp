@@ -4,7 +4,7 @@ wasvco EN rising with the source dark
 .option trtol=0.3 klu
 * trtol 0.3 and steps of at most 2 ns let the whole macro run (doc/failures.rst,
 * whole macro). VCT sits at vdark, 0 or inside the hysteresis, while EN rises at
-* 1 us. BIASOK comes about 5 us after EN at slow, so the run goes on to 14 us.
+* 1 us. BIASOK comes about 6 us after EN at slow, so the run goes on to 14 us.
 .param vdark=0
 
 * SUPPLY AND INPUTS
@@ -29,7 +29,7 @@ CRDY rdy 0 100f
 .control
 set num_threads=1
 let half = vdd/2
-save i(VDD) v(xdut.run) v(xdut.xcore.biasok) v(clk) v(en)
+save i(VDD) v(xdut.run) v(xdut.xcore.biasok) v(clk)
 tran 20n 14u 0 2n
 
 * RUN, CLK AND CHARGE FROM VDD
