@@ -24,13 +24,14 @@ XMCP2 STOP PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=1u    $ second unit, so STOP's 
 * POWER-UP IN THE HALTED STATE
 * Until BIASOK, XMPU holds STOP at VDDA and XMFT opens XMCN's source, so GO
 * stays low and RUN rises only once VCT is above the restart threshold. BIASOK
-* can come 0.06 us after EN, while DA, which carries the mirror's 16 um2 of gate,
-* still lags OUT by microseconds. So XMPD lifts DA as VDDA steps up, until XMPK
-* has charged KICK, and the first stage then settles from the halted side.
+* can come 0.06 us after EN, but DA carries the mirror's 16 um2 of gate and,
+* charging from 0, lets OUT run high for 0.15 us at fast and 3 us at slow. So
+* XMPD lifts DA as VDDA steps up, until XMPK has charged KICK, and the first
+* stage then settles from the halted side.
 XMPU STOP BIASOK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u  $ hv, leaks little into STOP at fast
 XMFT SINK BIASOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ LV, so BIASOK's 0.9 V at slow turns it fully on
 XCK KICK VSS cap_cmim w=3.7u l=3.7u                    $ 20 fF, holds KICK low as VDDA steps
-XMPK KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u      $ charges KICK in about 15 ns at fast and 35 ns at slow
+XMPK KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u      $ ends the lift about 20 ns after the step at fast, 50 ns at slow
 XMPD DA KICK VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u      $ hv, off and leaking pA into DA once KICK is at VDDA
 
 * OUTPUT LOGIC

@@ -86,8 +86,9 @@ Stop comparator
 - A lift timed by one reference unit charging KICK lasted microseconds at slow,
   where the reference crawls, and its subthreshold tail held DA up, so OUT rose
   late and ring_start at slow was 6.68 us (extracted core). KICK is now charged
-  by a long PMOS with its gate at VSS, in about 15 to 35 ns, so the lift is
-  strong at fast, where BIASOK is early, and small at slow.
+  by a long PMOS with its gate at VSS, which ends the lift 20 to 50 ns after
+  VDDA steps up, so the lift is strong at fast, where BIASOK is early, and
+  small at slow.
 - Open: ring_start at slow is 6.37 us on the extracted core, over the 6 us
   budget (5.91 us before the fix). The decision after BIASOK takes 0.15 us,
   and BIASOK comes 0.3 us later. Before the fix STOP fell as the comparator
