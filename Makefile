@@ -83,13 +83,16 @@ git ls-files | tar -cf - -T - | tar -xf - -C $(1)
 cd $(1) && patch -p1 < $(2) && $(MAKE) -s sequencer layout
 endef
 
-# collapse on a copy whose S4 comparator is held in its closing state; its rows
-# must fail there while VOUT is under the output limit (doc/review_runs.rst)
+# restart, doubler_back and collapse on a copy whose S4 comparator is held in its
+# closing state; their rows must fail there while VOUT is under the output limit
+# (doc/review_runs.rst)
 s4-held: all
 	$(call patched_copy,build/s4_held,tests/cases/review/s4_comparator_held.patch)
-	cd build/s4_held && for corner in tt slow; do \
-	  signoff sim benches/review.toml collapse --corner $$corner -j 2 > collapse.$$corner.log 2>&1; \
-	  tail -n 12 collapse.$$corner.log; \
+	cd build/s4_held && for bench in restart doubler_back collapse; do \
+	  for corner in tt slow; do \
+	    signoff sim benches/review.toml $$bench --corner $$corner -j 2 > $$bench.$$corner.log 2>&1; \
+	    tail -n 12 $$bench.$$corner.log; \
+	  done; \
 	done
 
 # collapse_high at slow on a copy whose S4 comparator and output limit are both

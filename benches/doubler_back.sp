@@ -1,6 +1,11 @@
 doubler block: source fades under a charged VOUT while the phases keep running
 
-.param vstart=0.6 vstored=1.1
+.param vstart=0.6 high=0
+* The high point stores VOUT 40 mV under the corner's output limit (DC trip of
+* LIMOK with the bench's VDDP: 1.535 V at tt, 1.709 V at slow, 1.259 V at fast),
+* so S4 still switches there.
+.param vhigh={vdd < 1.0 ? 1.67 : (vdd > 1.3 ? 1.22 : 1.49)}
+.param vstored={high > 0 ? vhigh : 1.1}
 .param fclk={vdd < 1.0 ? 0.66e6 : (vdd > 1.3 ? 1.3e6 : 0.96e6)}
 .param period={1/fclk} width={period/2-50n} thold=2u tfade=5u tzero=25u
 
@@ -24,6 +29,7 @@ Vph1h PH1H 0 pulse(0 {2*vdd} {thold+20n} 5n 5n {width} {period})
 Vph2h PH2H 0 pulse(0 {2*vdd} {thold+period/2+20n} 5n 5n {width} {period})
 Vstore vstore 0 {vstored}
 Spre VOUT vstore HOLD 0 precharge
+Cstore VOUT 0 10n                                      $ the node's storage on VOUT
 Sres vres vsrc HOLD 0 precharge
 .model precharge sw vt=0.4 vh=0.05 ron=100 roff=1e12
 
@@ -49,9 +55,9 @@ let vct_end_v = vct_end
 let vout_end_v = vout_end
 print qback_nc qnet_nc vct_end_v vout_end_v
 
-* VCT 1.0 V UNDER 2.0 V
+* VCT 1.0 V UNDER THE OUTPUT LIMIT
 alterparam vstart=1.0
-alterparam vstored=2.0
+alterparam high=1
 reset
 tran 5n 45u 0 5n
 let back = -i(Vin) * (i(Vin) lt 0)
@@ -60,11 +66,13 @@ meas tran qnet integ i(Vin) from=5u to=45u
 meas tran vct_end find v(VCT) at=45u
 meas tran vout_end find v(VOUT) at=45u
 meas tran g4max max v(xd.g4)
+meas tran vout_max max v(VOUT)
 let high_qback_nc = qback*1e9
 let high_qnet_nc = qnet*1e9
 let high_vct_end_v = vct_end
 let high_vout_end_v = vout_end
 let high_vg4_max_v = g4max
-print high_qback_nc high_qnet_nc high_vct_end_v high_vout_end_v high_vg4_max_v
+let high_vout_max_v = vout_max
+print high_qback_nc high_qnet_nc high_vct_end_v high_vout_end_v high_vg4_max_v high_vout_max_v
 .endc
 .end
