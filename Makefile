@@ -39,7 +39,7 @@ accept-plot: all
 
 # Benches too long for CI, each at every corner that its rows name (doc/review_runs.rst).
 # A bench that misses a row or fails is reported, and the others still run.
-REVIEW := linearity accept wakevdd wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
+REVIEW := linearity accept wakevdd wakevddworst wakeworst restart collapse stress_run stress_vdd ring doubler doubler_back halt clkgen
 
 review: all
 	mkdir -p build/review

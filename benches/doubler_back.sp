@@ -9,6 +9,11 @@ doubler block: source fades under a charged VOUT while the phases keep running
 .param fclk={vdd < 1.0 ? 0.66e6 : (vdd > 1.3 ? 1.3e6 : 0.96e6)}
 .param period={1/fclk} width={period/2-50n} thold=2u tfade=5u tzero=25u
 
+* With the S4 comparator held closing, the run at slow stopped with 'Timestep
+* too small' on VBST at 14.9 us. trtol 0.3 carries it, as it does the doubler
+* bench.
+.option trtol=0.3
+
 * SUPPLIES
 Vddp VDDP 0 {vdd}
 Vbsrc vbsrc 0 {2*vdd}

@@ -19,6 +19,20 @@ VREFX refx 0 0.225
 RREF refx vref 100k
 CREF vref 0 1p
 
+* WORST POWER-UP STATE OF THE SEQUENCER
+* With worst = 1 the run starts from these initial conditions (tran with uic), as
+* the wake deck does: each flip-flop's storage nodes lean 0.15 V towards RDY high
+* and count 7 while VDD is still off. VCT starts charged, as the operating point
+* leaves it.
+.param worst=0
+.csparam worst={worst}
+.param lean={0.15*worst}
+.ic v(xdut.xseq.xff_rdy.net5)={lean} v(xdut.xseq.xff_rdy.net4)={lean} v(xdut.rdyi)={lean}
+.ic v(xdut.xseq.xff_count_0.net5)={lean} v(xdut.xseq.xff_count_0.net4)={lean} v(xdut.xseq.count_0)={lean}
+.ic v(xdut.xseq.xff_count_1.net5)={lean} v(xdut.xseq.xff_count_1.net4)={lean} v(xdut.xseq.count_1)={lean}
+.ic v(xdut.xseq.xff_count_2.net5)={lean} v(xdut.xseq.xff_count_2.net4)={lean} v(xdut.xseq.count_2)={lean}
+.ic v(vct)=0.3
+
 * MACRO AND LOADS
 XDUT vct vref en vout clk rdy vdd 0 wasvco
 BLOAD vout 0 i=1u*(1+tanh((v(vout)-0.15)/0.03))
@@ -33,7 +47,11 @@ set wr_vecnames
 * v(vdd) is saved, so the supply's value goes by the name vsupply
 let half = vsupply/2
 save v(xdut.rdyi) v(vdd) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen)
-tran 10n 54u 0 2n
+if worst > 0
+  tran 10n 54u 0 2n uic
+else
+  tran 10n 54u 0 2n
+end
 wrdata wakevdd.txt v(xdut.clki) v(xdut.seqen) v(xdut.ph1)
 let high = 0.9*vsupply
 meas tran t_en when v(vdd)=$&high rise=1
