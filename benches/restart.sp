@@ -25,7 +25,7 @@ CREF vref 0 1p
 
 * NODE LOAD ON VCT AFTER THE FADE
 * 180 kohm with the macro's own draw takes the 1 nF from 0.29 V to the stop in
-* about 50 us. An S4 that closes with CT below VOUT returns about 1.5 to 2.5 uA
+* about 60 us. An S4 that closes with CT below VOUT returns about 1.5 to 2.5 uA
 * from the stored 0.7 V near the stop, more than the load sinks, so VCT then
 * stays above the stop and RUN stays high.
 RBLEED vct bleed 180k
@@ -55,7 +55,7 @@ let half = vdd/2
 let low = vdd/10
 save v(vct) v(vout) v(xdut.ph1) v(xdut.run) i(VAM)
 stop when time > $&tfade when v(xdut.run) < $&low
-tran 10n 110u 0 2n uic
+tran 10n 125u 0 2n uic
 let tend = time[length(time)-1]
 
 * charge returned through the VCT pin, to the run's end
