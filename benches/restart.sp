@@ -25,9 +25,9 @@ CREF vref 0 1p
 
 * NODE LOAD ON VCT AFTER THE FADE
 * 180 kohm with the macro's own draw takes the 1 nF from 0.29 V to the stop in
-* about 60 us. An S4 that closes with CT below VOUT returns about 1.5 to 2.5 uA
-* from the stored 0.7 V near the stop, more than the load sinks, so VCT then
-* stays above the stop and RUN stays high.
+* about 60 us. An S4 that closes with CT below VOUT returns C(VOUT - 2 VCT) each
+* cycle from the stored 0.7 V, about 2 uA near 0.3 V at slow, more than this
+* load sinks, so VCT rises instead and RUN stays high.
 RBLEED vct bleed 180k
 SBLEED bleed 0 bleedon 0 storeswitch
 VBLEEDON bleedon 0 pwl(0 0 {tfade} 0 {tfade+0.1u} 1)

@@ -154,6 +154,12 @@ Doubler
   power at tt rose from 6.57 to 7.15 uW.
 - Open: the S4 comparator is an hv common-gate pair that needs 0.6 to 0.7 V of
   supply to decide, so between about 0.35 and 0.7 V it rests open.
+- doubler_back, with VOUT on the node's 10 nF, stopped at slow with "Timestep
+  too small" on VBST at 14.9 and 16.4 us (both points) on the copy with the
+  S4 comparator held closing, under steps of at most 5 ns. It now runs with
+  trtol 0.3, as the doubler bench does. The held copy then ran at slow, and
+  the product's figures at tt moved from 0.0159 / 0.0218 to 0.0160 /
+  0.0219 nC.
 
 Whole macro
 -----------
