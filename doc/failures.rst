@@ -259,6 +259,11 @@ Whole macro
   at slow each ran to the end with the same figures (24.59 us, 9 cycles):
   trtol 0.1 (227 s), steps of at most 1 ns (290 s), trtol 1 with 1 ns
   (261 s). The bench now uses trtol 0.1.
+- The restart bench now fades its source after the first phase, with a
+  180 kohm load on VCT, so RUN falls at 105 us at slow. Where RUN never falls
+  the run goes on to 125 us, and on the copy with the S4 comparator held
+  closing it took 28.5 minutes at slow and 33 minutes at tt, over the
+  30 minutes then allowed. benches/review.toml lets restart take 40 minutes.
 - The collapse benches waited for the macro alone to drain the 1 nF reservoir,
   at about 5 mV/us in an earlier run, so the fade from 0.6 V to the stop
   threshold needed some 80 to 100 us of simulation, over the 15 minutes allowed
