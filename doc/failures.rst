@@ -183,6 +183,12 @@ Doubler
   power at tt rose from 6.57 to 7.15 uW.
 - Open: the S4 comparator is an hv common-gate pair that needs 0.6 to 0.7 V of
   supply to decide, so between about 0.35 and 0.7 V it rests open.
+- doubler_back, with VOUT on the node's 10 nF, stopped at slow with "Timestep
+  too small" on VBST at 14.9 and 16.4 us (both points) on the copy with the
+  S4 comparator held closing, under steps of at most 5 ns. It now runs with
+  trtol 0.3, as the doubler bench does. The held copy then ran at slow, and
+  the product's figures at tt moved from 0.0159 / 0.0218 to 0.0160 /
+  0.0219 nC.
 
 Whole macro
 -----------
@@ -287,6 +293,11 @@ Whole macro
   at slow each ran to the end with the same figures (24.59 us, 9 cycles):
   trtol 0.1 (227 s), steps of at most 1 ns (290 s), trtol 1 with 1 ns
   (261 s). The bench now uses trtol 0.1.
+- The restart bench now fades its source after the first phase, with a
+  180 kohm load on VCT, so RUN falls at 105 us at slow. Where RUN never falls
+  the run goes on to 125 us, and on the copy with the S4 comparator held
+  closing it took 28.5 minutes at slow and 33 minutes at tt, over the
+  30 minutes then allowed. benches/review.toml lets restart take 40 minutes.
 - The collapse benches waited for the macro alone to drain the 1 nF reservoir,
   at about 5 mV/us in an earlier run, so the fade from 0.6 V to the stop
   threshold needed some 80 to 100 us of simulation, over the 15 minutes allowed
