@@ -528,3 +528,17 @@ at 0.187 V.
   review`` as well. CI still sees the clock's tracking in part, through
   clock05 at every corner and the lot's three points in each sample. The CI
   run of 3665d1d then took 105.4 core-minutes and 900 s of wall time.
+- With the stop comparator powering up halted, accept at tt read 13.1%
+  (``signoff sim signoff/wasvco.toml accept --corner tt`` on the tree of
+  commit 1c91b71). The operating point of the whole macro fails, and the
+  transient one left the 1 nF reservoir at 0.196 V behind its 10 kohm, under
+  the restart threshold. The comparator then restarted only at 7.4 us while VCT
+  crawled through the threshold, so the ring's first, slow cycle (f/VCT 1.196
+  against about 1.37) fell at VCT 0.308 V inside the measured range. A bench
+  switch now charges the reservoir to the source's 0.31 V through 100 ohm and
+  opens before EN rises, and cycles are taken from the start of the ramp at
+  5 us. The deck with 8 ns steps then stopped with "Timestep too small" at
+  5.05 us, where the power-on reset releases the sequencer (the entry above),
+  so accept steps at most 2 ns, as wake does. It took 803 s at tt beside five
+  other runs and gave 1.59% over 25 cycles from VCT 0.315 to 0.992 V, and no
+  runt.
