@@ -17,7 +17,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of one accept run (holds accept.txt)")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--from-us", type=float, default=2.0)
+    parser.add_argument("--from-us", type=float, default=5.0)
     parser.add_argument("--netlist", default="drawn core", help="what the core was simulated from, for the title")
     args = parser.parse_args(argv)
 
