@@ -5,7 +5,9 @@ The plan was read before any circuit was drawn, by readers who had no part in
 it, each looking for faults that a worked case can show. Every finding below was
 fixed in the plan without easing a requirement, and each has a bench or a run in
 this project. R20 to R24 came from a reading of the first cut's netlists,
-benches and figures once it ran at every corner. A finding whose bench does not exist yet is on the pending list
+benches and figures once it ran at every corner. R25 to R27 came from a reading
+of the netlists and benches once the core was drawn, and R28 from a whole-macro
+run with the source dark as EN rose. A finding whose bench does not exist yet is on the pending list
 (``signoff/pending``) and says so here.
 
 .. list-table::
@@ -108,7 +110,8 @@ benches and figures once it ran at every corner. A finding whose bench does not 
        ring cycles before the first phase (rows wake_cycles, wakevdd_cycles).
        ``wakeworst`` (by ``make review``) starts the flip-flops leaning to RDY
        high and count 7 from tran with uic (rows wakeworst_cycles,
-       wakeworst_time)
+       wakeworst_time), and ``wakevddworst`` does the same as VDD rises with
+       EN high (rows wakevddworst_cycles, wakevddworst_time)
    * - R15
      - At 0.9 V with VOUT near 2.0 V, both S4 comparator inputs are above every
        internal rail.
@@ -194,3 +197,53 @@ benches and figures once it ran at every corner. A finding whose bench does not 
      - Load mirror of 16.8 um2 (0.6/28 um), about 1.4 mV sigma, and the lot
        measures f at 0.3, 0.5 and 1.0 V in each sample.
      - ``lot`` (row lot_linearity, 30 samples at slow)
+   * - R25
+     - Once the store switch opens, restart and doubler_back keep VOUT on
+       about 30 pF, so an S4 closing in every PH2 returns at most 0.004 to
+       0.05 nC, under the 0.1 nC limit. On a copy with the S4 comparator held
+       closing, doubler_back at tt read 0.069 and 0.026 nC and restart at slow
+       0.0065 nC.
+     - the back-charge rows of restart and doubler_back pass with the fault in
+     - Both benches hold VOUT on the node's 10 nF storage. restart fades its
+       source after the first phase, so the macro must halt (rows restart_run
+       and restart_vct), and doubler_back stores its high point 40 mV under
+       each corner's output limit.
+     - ``restart`` and ``doubler_back`` by ``make review``, and on the copy
+       with the S4 comparator held closing by ``make s4-held`` at tt and slow,
+       where their rows fail (doc/review_runs.rst)
+   * - R26
+     - VDDP switching on with a plate high lifts a pump node 0.82 to 0.96 V
+       above a VBST still at 0 V, and leaves VDDP 0.66 to 0.89 V above the
+       other pump node, so the transfer PMOS drains and the refresh pair's
+       drains are forward-biased for about 600 ns at every start. At every
+       halt VPRE drains through XFF's drain junction.
+     - substrate injection beside the LV logic at every wake and restart
+     - The transfer PMOS share an n-well switched to the higher pump node, or
+       to VBST while the booster is stopped. The refresh pair shares a p-well
+       switched to the lower pump node, or to VDDP while both pump nodes are
+       high. HALT empties VPRE with VBST, and XPC's well follows T or PRE.
+     - ``wake`` (row wake_junction, in CI) and ``stress_run`` (row
+       stress_run_junction, by ``make review``) at every corner
+   * - R27
+     - collapse_high stored VOUT at 2.0 V, above the output limit at every
+       corner, so S4 never switched and the held comparator returned only
+       0.026 nC.
+     - R15's evidence covered the output limit, not the comparator
+     - collapse_high stores VOUT at 1.67 V, just under the slow corner's limit
+       of 1.709 V, where both comparator inputs sit above VDD and VDDI while
+       S4 still switches. That limit lies below VBST (at least 1.72 V at
+       slow), so no stored VOUT is both above VBST and under the limit.
+     - ``collapse`` at slow by ``make review``, and on the copy with the S4
+       comparator held closing by ``make s4-held``, where both collapse_high
+       rows fail (doc/review_runs.rst)
+   * - R28
+     - With VCT at 0, BIASOK rose about 0.2 us after EN at tt while the stop
+       comparator's STOP node still sat low, so RUN pulsed for 0.1 us, the
+       VDDI and VDDP headers drew 43 pC and the CLK pin gave one edge.
+     - a spurious clock edge and an inrush at every EN rising in the dark
+     - The comparator powers up halted. XMPU holds STOP at VDDA and XMFT opens
+       XMCN's source until BIASOK, and XMPD lifts DA for 20 to 50 ns while
+       VDDA steps up, so the first stage settles from the halted side.
+     - ``dark`` at every corner with VCT at 0 and 0.21 V (rows dark_run,
+       dark_clk and dark_charge, in CI), and on the copy with the fix undone
+       by ``make dark-undone``, where they fail (doc/review_runs.rst)
