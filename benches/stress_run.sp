@@ -31,5 +31,33 @@ meas tran vout_peak_v max v(vout)
 meas tran vbst_peak_v max v(xdut.vbst)
 print vout_peak_v
 print vbst_peak_v
+
+* JUNCTION FORWARD BIAS
+* For a PMOS a source or drain above its n-well, for an NMOS a p-well above
+* its source or drain: the booster's transfer and refresh pairs, XFF, and XPC
+* in each bootstrapped gate.
+let fwd = v(xdut.xclk.pumpa) - v(xdut.vbst)
+let next = v(xdut.xclk.pumpb) - v(xdut.vbst)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vddp) - v(xdut.xclk.pumpa)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vddp) - v(xdut.xclk.pumpb)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.vpre) - v(xdut.vbst)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb1.t) - v(xdut.xdbl.xb1.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vbst) - v(xdut.xdbl.xb1.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb3.t) - v(xdut.xdbl.xb3.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vbst) - v(xdut.xdbl.xb3.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb4.t) - v(xdut.xdbl.xb4.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.vpre) - v(xdut.xdbl.xb4.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+meas tran junction_v max fwd
+print junction_v
 .endc
 .end

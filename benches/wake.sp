@@ -53,6 +53,8 @@ set wr_singlescale
 set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
+save v(xdut.vbst) v(xdut.vddp) v(xdut.xclk.pumpa) v(xdut.xclk.pumpb) v(xdut.xdbl.vpre)
+save v(xdut.xdbl.xb1.t) v(xdut.xdbl.xb1.w) v(xdut.xdbl.xb3.t) v(xdut.xdbl.xb3.w) v(xdut.xdbl.xb4.t) v(xdut.xdbl.xb4.w)
 
 * Steps of at most 2 ns: with 8 ns the run stopped with "Timestep too small",
 * from uic at slow at 6.8 us and from the operating point at tt at 4.2 us
@@ -76,8 +78,36 @@ let vddi_pp_mv = (vddi_max - vddi_min)*1e3
 meas tran t_from when v(xdut.clki)=$&half rise=3 td=$&t_phase
 meas tran t_to when v(xdut.clki)=$&half rise=4 td=$&t_phase
 meas tran vout_v avg v(vout) from=$&t_from to=$&t_to
+* JUNCTION FORWARD BIAS
+* For a PMOS a source or drain above its n-well, for an NMOS a p-well above
+* its source or drain: the booster's transfer and refresh pairs, XFF, and XPC
+* in each bootstrapped gate.
+let fwd = v(xdut.xclk.pumpa) - v(xdut.vbst)
+let next = v(xdut.xclk.pumpb) - v(xdut.vbst)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vddp) - v(xdut.xclk.pumpa)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vddp) - v(xdut.xclk.pumpb)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.vpre) - v(xdut.vbst)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb1.t) - v(xdut.xdbl.xb1.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vbst) - v(xdut.xdbl.xb1.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb3.t) - v(xdut.xdbl.xb3.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.vbst) - v(xdut.xdbl.xb3.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.xb4.t) - v(xdut.xdbl.xb4.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xdbl.vpre) - v(xdut.xdbl.xb4.w)
+let fwd = (fwd + next + abs(fwd - next))/2
+meas tran junction_v max fwd
+
 print t_us
 print vddi_pp_mv
 print vout_v
+print junction_v
 .endc
 .end
