@@ -41,7 +41,7 @@ Vsrc vsrc 0 0.6
 Rsrc vsrc vct 1k
 Cres vct 0 1n
 Vhold hold 0 pwl(0 {vdd} {2u + 8.3*period} {vdd} {2u + 8.3*period + 2n} 0 32u 0 32.01u {vdd})
-XD vct vout vbst ph1 ph2 ph1h ph2h hold vddp 0 doubler
+XD vct vout vbst ph1 ph2 ph1h ph2h hold halt vddp 0 doubler
 Bload vout 0 i=2u*(1-exp(-max(v(vout),0)/0.05))
 XW1 ph1h 0 cparasitic c=20f
 XW2 ph2h 0 cparasitic c=20f

@@ -27,7 +27,7 @@ Spre VOUT vstore HOLD 0 precharge
 Sres vres vsrc HOLD 0 precharge
 .model precharge sw vt=0.4 vh=0.05 ron=100 roff=1e12
 
-XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP 0 doubler
+XD VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD 0 VDDP 0 doubler
 
 .control
 set num_threads=1

@@ -36,12 +36,18 @@ print vbst_peak_v
 * For a PMOS a source or drain above its n-well, for an NMOS a p-well above
 * its source or drain: the booster's transfer and refresh pairs, XFF, and XPC
 * in each bootstrapped gate.
-let fwd = v(xdut.xclk.pumpa) - v(xdut.vbst)
-let next = v(xdut.xclk.pumpb) - v(xdut.vbst)
+let fwd = v(xdut.xclk.pumpa) - v(xdut.xclk.wellt)
+let next = v(xdut.xclk.pumpb) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.vddp) - v(xdut.xclk.pumpa)
+let next = v(xdut.vbst) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.vddp) - v(xdut.xclk.pumpb)
+let next = v(xdut.xclk.pwella) - v(xdut.xclk.pumpa)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xclk.pwella) - v(xdut.vddp)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xclk.pwellb) - v(xdut.xclk.pumpb)
+let fwd = (fwd + next + abs(fwd - next))/2
+let next = v(xdut.xclk.pwellb) - v(xdut.vddp)
 let fwd = (fwd + next + abs(fwd - next))/2
 let next = v(xdut.xdbl.vpre) - v(xdut.vbst)
 let fwd = (fwd + next + abs(fwd - next))/2

@@ -81,8 +81,8 @@ XPG23 PH2 phase2n VDDP VDDP sg13_lv_pmos w=1u l=0.13u            $ 50 fF in a fe
 XNG23 PH2 phase2n VSS VSS sg13_lv_nmos w=0.5u l=0.13u            $ 50 fF in a few ns
 
 * LEVEL SHIFTER, PHASE 1
-XLN10 shift1n phase1 VSS VSS sg13_hv_nmos w=2u l=0.45u           $ wide, overpowers the load with 0.1 V of overdrive at slow
-XLN11 shift1 phase1n VSS VSS sg13_hv_nmos w=2u l=0.45u           $ wide, overpowers the load with 0.1 V of overdrive at slow
+XLN10 shift1n phase1 VSS VSS sg13_hv_nmos w=3.5u l=0.6u          $ wide, overpowers the load with 0.1 V of overdrive at slow
+XLN11 shift1 phase1n VSS VSS sg13_hv_nmos w=3.5u l=0.6u          $ wide, overpowers the load with 0.1 V of overdrive at slow
 XLP10 shift1n shift1 VBST VBST sg13_hv_pmos w=0.3u l=1u          $ weak cross-coupled load, gate sees VBST
 XLP11 shift1 shift1n VBST VBST sg13_hv_pmos w=0.3u l=1u          $ weak cross-coupled load, gate sees VBST
 XLP12 drive1 shift1 VBST VBST sg13_hv_pmos w=1u l=0.5u           $ predriver, gate sees VBST
@@ -91,8 +91,8 @@ XLP13 PH1H drive1 VBST VBST sg13_hv_pmos w=4u l=0.5u             $ 200 fF in a f
 XLN13 PH1H drive1 VSS VSS sg13_hv_nmos w=2u l=0.6u               $ 200 fF in a few ns, gate sees VBST
 
 * LEVEL SHIFTER, PHASE 2
-XLN20 shift2n phase2 VSS VSS sg13_hv_nmos w=2u l=0.45u           $ wide, overpowers the load with 0.1 V of overdrive at slow
-XLN21 shift2 phase2n VSS VSS sg13_hv_nmos w=2u l=0.45u           $ wide, overpowers the load with 0.1 V of overdrive at slow
+XLN20 shift2n phase2 VSS VSS sg13_hv_nmos w=3.5u l=0.6u          $ wide, overpowers the load with 0.1 V of overdrive at slow
+XLN21 shift2 phase2n VSS VSS sg13_hv_nmos w=3.5u l=0.6u          $ wide, overpowers the load with 0.1 V of overdrive at slow
 XLP20 shift2n shift2 VBST VBST sg13_hv_pmos w=0.3u l=1u          $ weak cross-coupled load, gate sees VBST
 XLP21 shift2 shift2n VBST VBST sg13_hv_pmos w=0.3u l=1u          $ weak cross-coupled load, gate sees VBST
 XLP22 drive2 shift2 VBST VBST sg13_hv_pmos w=1u l=0.5u           $ predriver, gate sees VBST
@@ -111,17 +111,34 @@ XPB3 plateb platen1 VDDP VDDP sg13_lv_pmos w=4u l=0.13u          $ moves the pum
 XNB3 plateb platen1 VSS VSS sg13_lv_nmos w=2u l=0.13u            $ moves the pump plate in about 10 ns
 
 * BOOSTER
-* The refresh pair sits in an isolated p-well on VDDP, so its gate and drain
-* never see more than VDDP. When VDDP collapses the pair turns on and drags
-* both pump nodes down with it; VBST follows only to about the old VDDP and
-* is cleared by the HALT device.
+* The refresh pair sits in isolated p-wells held at the lower of its pump node
+* and VDDP, so its gate and drain never see more than VDDP and no drain sits
+* below its well while VBST and the pump nodes fill from empty. When VDDP
+* collapses the pair turns on and drags both pump nodes down with it; VBST
+* follows only to about the old VDDP and is cleared by the HALT device.
 XCPA pumpa platea cap_cmim w=90u l=90u                           $ 12 pF, VBST droop near 60 mV at slow
 XCPB pumpb plateb cap_cmim w=90u l=90u                           $ 12 pF, VBST droop near 60 mV at slow
-XNRA pumpa pumpb VDDP VDDP sg13_lv_nmos w=2u l=0.13u             $ LV refresh, VGS of VDDP; an hv pair stays off at slow
-XNRB pumpb pumpa VDDP VDDP sg13_lv_nmos w=2u l=0.13u             $ LV refresh, VGS of VDDP
-XPTA pumpa pumpb VBST VBST sg13_hv_pmos w=10u l=0.5u             $ transfer, 10 uA at 0.9 V of drive at slow
-XPTB pumpb pumpa VBST VBST sg13_hv_pmos w=10u l=0.5u             $ transfer, 10 uA at 0.9 V of drive at slow
+XNRA pumpa pumpb VDDP pwella sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP; an hv pair stays off at slow
+XNRB pumpb pumpa VDDP pwellb sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP
+XPTA pumpa pumpb VBST wellt sg13_hv_pmos w=10u l=0.5u            $ transfer, 10 uA at 0.9 V of drive at slow
+XPTB pumpb pumpa VBST wellt sg13_hv_pmos w=10u l=0.5u            $ transfer, 10 uA at 0.9 V of drive at slow
 XCRES VBST VSS cap_cmim w=64u l=64u                              $ 6 pF reservoir, gate-charge dips keep VBST over 1.7 V at slow
-XNDIS VBST HALT VSS VSS sg13_hv_nmos w=1u l=0.45u                $ discharge, gate at VDD only
+XNDIS VBST HALT VSS VSS sg13_hv_nmos w=1.4u l=0.6u               $ discharge, gate at VDD only
+
+* TRANSFER WELL, HIGHEST OF BOTH PUMP NODES AND VBST
+* Both transfer PMOS share one n-well, held at the high pump node by the device
+* that the low one turns on. Its coupling to the two pump nodes is equal, so
+* their opposite edges cancel. Separate wells were kicked 0.45 V down by the
+* falling gate and outrun by the rising drain.
+XWA wellt pumpb pumpa wellt sg13_hv_pmos w=1u l=0.5u             $ to pumpa while pumpb is low
+XWB wellt pumpa pumpb wellt sg13_hv_pmos w=1u l=0.5u             $ to pumpb while pumpa is low
+XWV wellv pumpa VBST wellt sg13_hv_pmos w=0.6u l=0.5u            $ to VBST only while both pump nodes are low
+XWW wellt pumpb wellv wellt sg13_hv_pmos w=0.6u l=0.5u           $ and the booster is stopped
+
+* REFRESH P-WELLS, LOWER OF PUMP NODE AND VDDP
+XSA1 pwella pumpa VDDP pwella sg13_lv_nmos w=0.3u l=0.13u        $ to VDDP while pumpa is high
+XSA2 pwella VDDP pumpa pwella sg13_lv_nmos w=0.3u l=0.13u        $ to pumpa while it is below VDDP
+XSB1 pwellb pumpb VDDP pwellb sg13_lv_nmos w=0.3u l=0.13u        $ to VDDP while pumpb is high
+XSB2 pwellb VDDP pumpb pwellb sg13_lv_nmos w=0.3u l=0.13u        $ to pumpb while it is below VDDP
 
 .ends clkgen

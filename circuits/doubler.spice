@@ -1,4 +1,4 @@
-.subckt doubler VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS
+.subckt doubler VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD HALT VDDP VSS
 
 * FLYING AND OUTPUT CAPACITORS
 XCF CT CB cap_cmim w=129u l=129u                       $ 25 pF, output resistance 1/(f CF) near 90 kohm at VCT 0.3 V, fast
@@ -65,7 +65,7 @@ XKA DA VBN VSS VSS sg13_hv_nmos w=2u l=4u              $ twice the VOUT side, so
 XKR DA PH1 VSS VSS sg13_hv_nmos w=1u l=0.6u            $ clears the decision in PH1
 XE PULL DA PS VSS sg13_hv_nmos w=4u l=0.6u             $ lets S4 close while CT leads VOUT
 XO PULL EB PS VSS sg13_hv_nmos w=4u l=0.6u             $ lets S4 close while VOUT is empty
-XM PS LIMOK VSS VSS sg13_hv_nmos w=8u l=0.45u          $ open while VOUT is over its limit, gate at VDDP only
+XM PS LIMOK VSS VSS sg13_hv_nmos w=11u l=0.6u          $ open while VOUT is over its limit; PS rises past VDD while it is open
 
 * OUTPUT LIMIT
 * S4 stops switching once VOUT passes the stack's threshold, which with the
@@ -97,6 +97,7 @@ XF2 F2 F2 F1 F1 sg13_hv_pmos w=8u l=0.5u
 XF3 F2 F2 VSS VSS sg13_hv_nmos w=8u l=0.6u
 XFS VPRE F2 VSS VSS sg13_hv_nmos w=72u l=0.6u ng=4     $ shunt, nine times the stack
 XFC VPRE VSS cap_cmim w=18u l=18u                       $ 0.5 pF, fills from empty within 4 us at slow
+XFX VPRE HALT VSS VSS sg13_hv_nmos w=0.5u l=0.6u       $ empties VPRE well before VBST, so XFF's drain stays under its well
 
 * BIAS
 XR VDDP VBN VSS rhigh w=0.5u l=100u b=33               $ 10 Mohm, 25 to 85 nA over the corners
@@ -110,8 +111,9 @@ XPP VBP VBP VDDP VDDP sg13_lv_pmos w=2u l=4u           $ PMOS diode for the pull
 .subckt doubler_boost G B SRC ON EN UP OFF PULL PRE HOLD VSS size=11u
 XC T B cap_cmim w={size} l={size}                      $ 4 to 5 times the gate load
 XPC T G PRE W sg13_hv_pmos w=1u l=0.5u                 $ recharges the capacitor from PRE while off
-XWT W PRE T W sg13_hv_pmos w=0.3u l=0.5u               $ well to T while boosted
-XWP W T PRE W sg13_hv_pmos w=0.3u l=0.5u               $ well to PRE while T is low
+XWT W PRE T W sg13_hv_pmos w=0.3u l=0.5u               $ well to T while T is a threshold above PRE
+XWP W G PRE W sg13_hv_pmos w=0.3u l=0.5u               $ well to PRE while the switch is open
+XWO W OFF T W sg13_hv_pmos w=0.6u l=0.5u               $ well to T for the whole boost, which may be under one threshold
 XPT G X T T sg13_hv_pmos w=2u l=0.5u                   $ drives the switch gate in a few ns
 XPX X G T T sg13_hv_pmos w=0.6u l=0.5u                 $ turns the gate driver off as soon as the gate falls
 XPY X UP PRE W sg13_hv_pmos w=1u l=0.5u                $ lifts the driver's gate before the gate clamp starts

@@ -42,7 +42,7 @@ XRAIL ENB HALT VDDA VDDI VDDP VDD VSS rails
 XSEQ CLKI SEQEN RUN RDYI VDDI VSS wake_seq
 XCTL RDYI RUN HALT ENI SEQEN HOLD RDY VDDA VDDI VDD VSS wasvco_ctl
 XCLK CLKI RDYI HALT VBST PH1 PH2 PH1H PH2H VDDP VSS clkgen
-XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD VDDP VSS doubler
+XDBL VCT VOUT VBST PH1 PH2 PH1H PH2H HOLD HALT VDDP VSS doubler
 
 * wire loads
 XWV VCT VSS cparasitic c=30f                                  $ VCT to the core and the doubler
