@@ -126,9 +126,9 @@ XCRES VBST VSS cap_cmim w=64u l=64u                              $ 6 pF reservoi
 XNDIS VBST HALT VSS VSS sg13_hv_nmos w=1.4u l=0.6u               $ discharge, gate at VDD only
 
 * TRANSFER WELL, HIGHEST OF BOTH PUMP NODES AND VBST
-* Both transfer PMOS share one n-well, held at the high pump node by the device
-* that the low one turns on. Its coupling to the two pump nodes is equal, so
-* their opposite edges cancel. Separate wells were kicked 0.45 V down by the
+* Both transfer PMOS share one n-well, held at the high pump node by the switch
+* that the low one turns on. The well couples equally to both pump nodes, so
+* their opposite edges cancel; a well of its own was pulled down by the
 * falling gate and outrun by the rising drain.
 XWA wellt pumpb pumpa wellt sg13_hv_pmos w=1u l=0.5u             $ to pumpa while pumpb is low
 XWB wellt pumpa pumpb wellt sg13_hv_pmos w=1u l=0.5u             $ to pumpb while pumpa is low
