@@ -41,13 +41,11 @@ let next = v(xdut.xclk.pumpb) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
 let next = v(xdut.vbst) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwella) - v(xdut.xclk.pumpa)
+let next = v(xdut.xclk.pwell) - v(xdut.xclk.pumpa)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwella) - v(xdut.vddp)
+let next = v(xdut.xclk.pwell) - v(xdut.xclk.pumpb)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwellb) - v(xdut.xclk.pumpb)
-let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwellb) - v(xdut.vddp)
+let next = v(xdut.xclk.pwell) - v(xdut.vddp)
 let fwd = (fwd + next + abs(fwd - next))/2
 let next = v(xdut.xdbl.vpre) - v(xdut.vbst)
 let fwd = (fwd + next + abs(fwd - next))/2

@@ -53,8 +53,8 @@ set wr_singlescale
 set wr_vecnames
 let half = vdd/2
 save v(xdut.rdyi) v(en) v(xdut.ph1) v(xdut.clki) v(xdut.seqen) v(xdut.vddi) v(vout)
-save v(xdut.vbst) v(xdut.vddp) v(xdut.xclk.pumpa) v(xdut.xclk.pumpb) v(xdut.xclk.pwella) v(xdut.xclk.pwellb) v(xdut.xclk.wellt) v(xdut.xdbl.vpre)
-save v(xdut.xdbl.xb1.t) v(xdut.xdbl.xb1.w) v(xdut.xdbl.xb3.t) v(xdut.xdbl.xb3.w) v(xdut.xdbl.xb4.t) v(xdut.xdbl.xb4.w)
+save v(xdut.vbst) v(xdut.vddp) v(xdut.xclk.pumpa) v(xdut.xclk.pumpb) v(xdut.xclk.pwell) v(xdut.xclk.wellt) v(xdut.xdbl.vpre) v(xdut.xdbl.xb1.t)
+save v(xdut.xdbl.xb1.w) v(xdut.xdbl.xb3.t) v(xdut.xdbl.xb3.w) v(xdut.xdbl.xb4.t) v(xdut.xdbl.xb4.w)
 
 * Steps of at most 2 ns: with 8 ns the run stopped with "Timestep too small",
 * from uic at slow at 6.8 us and from the operating point at tt at 4.2 us
@@ -87,13 +87,11 @@ let next = v(xdut.xclk.pumpb) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
 let next = v(xdut.vbst) - v(xdut.xclk.wellt)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwella) - v(xdut.xclk.pumpa)
+let next = v(xdut.xclk.pwell) - v(xdut.xclk.pumpa)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwella) - v(xdut.vddp)
+let next = v(xdut.xclk.pwell) - v(xdut.xclk.pumpb)
 let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwellb) - v(xdut.xclk.pumpb)
-let fwd = (fwd + next + abs(fwd - next))/2
-let next = v(xdut.xclk.pwellb) - v(xdut.vddp)
+let next = v(xdut.xclk.pwell) - v(xdut.vddp)
 let fwd = (fwd + next + abs(fwd - next))/2
 let next = v(xdut.xdbl.vpre) - v(xdut.vbst)
 let fwd = (fwd + next + abs(fwd - next))/2

@@ -111,15 +111,15 @@ XPB3 plateb platen1 VDDP VDDP sg13_lv_pmos w=4u l=0.13u          $ moves the pum
 XNB3 plateb platen1 VSS VSS sg13_lv_nmos w=2u l=0.13u            $ moves the pump plate in about 10 ns
 
 * BOOSTER
-* The refresh pair sits in isolated p-wells held at the lower of its pump node
-* and VDDP, so its gate and drain never see more than VDDP and no drain sits
-* below its well while VBST and the pump nodes fill from empty. When VDDP
+* The refresh pair sits in an isolated p-well held at the lowest of the pump
+* nodes and VDDP, so its gate and drain never see more than VDDP and no drain
+* sits below its well while VBST and the pump nodes fill from empty. When VDDP
 * collapses the pair turns on and drags both pump nodes down with it; VBST
 * follows only to about the old VDDP and is cleared by the HALT device.
 XCPA pumpa platea cap_cmim w=90u l=90u                           $ 12 pF, VBST droop near 60 mV at slow
 XCPB pumpb plateb cap_cmim w=90u l=90u                           $ 12 pF, VBST droop near 60 mV at slow
-XNRA pumpa pumpb VDDP pwella sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP; an hv pair stays off at slow
-XNRB pumpb pumpa VDDP pwellb sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP
+XNRA pumpa pumpb VDDP pwell sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP; an hv pair stays off at slow
+XNRB pumpb pumpa VDDP pwell sg13_lv_nmos w=2u l=0.13u           $ LV refresh, VGS of VDDP
 XPTA pumpa pumpb VBST wellt sg13_hv_pmos w=10u l=0.5u            $ transfer, 10 uA at 0.9 V of drive at slow
 XPTB pumpb pumpa VBST wellt sg13_hv_pmos w=10u l=0.5u            $ transfer, 10 uA at 0.9 V of drive at slow
 XCRES VBST VSS cap_cmim w=64u l=64u                              $ 6 pF reservoir, gate-charge dips keep VBST over 1.7 V at slow
@@ -135,10 +135,15 @@ XWB wellt pumpa pumpb wellt sg13_hv_pmos w=1u l=0.5u             $ to pumpb whil
 XWV wellv pumpa VBST wellt sg13_hv_pmos w=0.6u l=0.5u            $ to VBST only while both pump nodes are low
 XWW wellt pumpb wellv wellt sg13_hv_pmos w=0.6u l=0.5u           $ and the booster is stopped
 
-* REFRESH P-WELLS, LOWER OF PUMP NODE AND VDDP
-XSA1 pwella pumpa VDDP pwella sg13_lv_nmos w=0.3u l=0.13u        $ to VDDP while pumpa is high
-XSA2 pwella VDDP pumpa pwella sg13_lv_nmos w=0.3u l=0.13u        $ to pumpa while it is below VDDP
-XSB1 pwellb pumpb VDDP pwellb sg13_lv_nmos w=0.3u l=0.13u        $ to VDDP while pumpb is high
-XSB2 pwellb VDDP pumpb pwellb sg13_lv_nmos w=0.3u l=0.13u        $ to pumpb while it is below VDDP
+* REFRESH P-WELL, LOWEST OF BOTH PUMP NODES AND VDDP
+* One p-well for the pair, held at the low pump node by the switch that the
+* high one turns on, so the opposite edges cancel here too. A p-well for each
+* device was kicked 0.41 V over its drain by the other pump node's rise, or
+* was left 0.3 V under VDDP by an undershoot, with the refresh gate 1.61 V
+* above it.
+XSA pwell pumpb pumpa pwell sg13_lv_nmos w=0.3u l=0.13u          $ to pumpa while pumpb is high
+XSB pwell pumpa pumpb pwell sg13_lv_nmos w=0.3u l=0.13u          $ to pumpb while pumpa is high
+XSV pwell pumpa pwellv pwell sg13_lv_nmos w=0.3u l=0.13u         $ to VDDP only while both pump nodes are high
+XSW pwellv pumpb VDDP pwell sg13_lv_nmos w=0.3u l=0.13u          $ and VDDP is collapsing
 
 .ends clkgen

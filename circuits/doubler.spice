@@ -65,7 +65,7 @@ XKA DA VBN VSS VSS sg13_hv_nmos w=2u l=4u              $ twice the VOUT side, so
 XKR DA PH1 VSS VSS sg13_hv_nmos w=1u l=0.6u            $ clears the decision in PH1
 XE PULL DA PS VSS sg13_hv_nmos w=4u l=0.6u             $ lets S4 close while CT leads VOUT
 XO PULL EB PS VSS sg13_hv_nmos w=4u l=0.6u             $ lets S4 close while VOUT is empty
-XM PS LIMOK VSS VSS sg13_hv_nmos w=11u l=0.6u          $ open while VOUT is over its limit; PS rises past VDD while it is open
+XM PS LIMOK VSS VSS sg13_hv_nmos w=11u l=0.6u          $ open while VOUT is over its limit; PS comes within 10 mV of VDD
 
 * OUTPUT LIMIT
 * S4 stops switching once VOUT passes the stack's threshold, which with the
@@ -113,7 +113,8 @@ XC T B cap_cmim w={size} l={size}                      $ 4 to 5 times the gate l
 XPC T G PRE W sg13_hv_pmos w=1u l=0.5u                 $ recharges the capacitor from PRE while off
 XWT W PRE T W sg13_hv_pmos w=0.3u l=0.5u               $ well to T while T is a threshold above PRE
 XWP W G PRE W sg13_hv_pmos w=0.3u l=0.5u               $ well to PRE while the switch is open
-XWO W OFF T W sg13_hv_pmos w=0.6u l=0.5u               $ well to T for the whole boost, which may be under one threshold
+XCWT W T cap_cmim w=2.6u l=2.6u                        $ 10 fF, with XCWP holds W midway while T and PRE are within a threshold
+XCWP W PRE cap_cmim w=2.6u l=2.6u                      $ 10 fF
 XPT G X T T sg13_hv_pmos w=2u l=0.5u                   $ drives the switch gate in a few ns
 XPX X G T T sg13_hv_pmos w=0.6u l=0.5u                 $ turns the gate driver off as soon as the gate falls
 XPY X UP PRE W sg13_hv_pmos w=1u l=0.5u                $ lifts the driver's gate before the gate clamp starts

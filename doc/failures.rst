@@ -100,6 +100,33 @@ Clock generator
   54 fF, giving 22.7 ns.
 - VBST reached only 1.646 V at slow with 7.3 pF pump capacitors and a 3 pF
   reservoir. Raised to 12 pF and 6 pF, giving 1.704 V.
+- The booster forward-biased its junctions at every start: wake at tt on
+  9bc3159 read 0.96 V. The plate that rises with VDDP lifted its pump node
+  above the transfer PMOS wells, still on an empty VBST, and the other pump
+  node sat below the refresh pair's p-well on VDDP. The refresh pair now sits
+  in one p-well held at the low pump node, and both transfer PMOS in one n-well
+  held at the high pump node.
+- The first transfer wells were one for each device, switched between its pump
+  node and VBST and coupled to VDDP by 96 fF. The capacitor slowed the
+  switches, and the pump node led its well by 0.69 V while VBST filled (clkgen
+  bench at slow with the junctions probed). Without it, and with a third
+  switch gated by the other pump node, 0.65 V remained, because the falling
+  gate of the transfer PMOS pulled its floating well 0.45 V down just before
+  its drain rose. Plates driven from the non-overlap gates left that well
+  floating for the whole gap, and weaker plate pull-ups did not slow the pump
+  node's edge. The shared well couples equally to both pump nodes and gave
+  0.30 V.
+- A p-well for each refresh device, switched between its pump node and VDDP,
+  was left 0.3 V under VDDP by a pump node's undershoot, so the refresh gate
+  sat 1.61 V above its body in stress_run at tt. A weak third switch that
+  brought it back to VDDP fought the others at the first clock edge, and the
+  other pump node's rise kicked the p-well 0.41 V over its drain (wake at tt).
+  The shared p-well, like the shared n-well, couples equally to both pump
+  nodes, and two series switches tie it to VDDP only while both pump nodes
+  are high, as VDDP collapses.
+- With the wells no longer forward-biased, VBST fills more slowly at slow: the
+  clkgen bench reached 1.54 V at 6 us against 1.77 V before, since the
+  junctions had carried part of the charge.
 - Open: the clock generator draws 3.75 uA at tt against the 1.6 uA of the plan,
   because the doubler's gate drive alone needs about 2.8 uA from VDDP.
 - Open: the clkgen bench at tt, now loaded by the doubler on a real VDDP,
@@ -139,6 +166,19 @@ Doubler
   at most 0.35 V remains during T's fast moves.
 - A PMOS meant to let VPRE fall with VBST had its well on VPRE; its drain
   junction drew 9.7 uA from VBST at fast. Removed.
+- At every halt XNDIS emptied VBST while VPRE still held 1.5 to 1.8 V, which
+  drained through XFF's drain junction. XFX, on HALT, now empties VPRE well
+  before VBST.
+- In the whole macro XPC's well was left behind as VBST filled: T and PRE rose
+  together through XPC, so neither well switch turned on, and W stayed near
+  1.1 V under a VBST of 1.78 V (clkgen bench at slow). At slow with VCT at
+  0.6 V the boost itself is under one threshold, so XWT never turned on and T
+  sat 0.58 V over W. XWP now takes its gate from G, holding W at PRE while
+  the switch is open. A switch gated by OFF that held W at T for the whole
+  boost failed at tt with VCT at 0.3 V, where the charge shared with the gate
+  leaves T 0.34 V under PRE (0.38 V forward, wake at tt). Two 10 fF
+  capacitors from W to T and to PRE now hold W midway while T and PRE are
+  within a threshold of each other.
 - A three-diode output limit pulled a stored 2.0 V VOUT to 1.67 V in 45 us.
   Fixed with a current sink at the foot of the stack, about 27 nA from VOUT.
 - The limit detector's output rested at mid-rail near the limit, so the series
