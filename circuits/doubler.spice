@@ -113,8 +113,8 @@ XC T B cap_cmim w={size} l={size}                      $ 4 to 5 times the gate l
 XPC T G PRE W sg13_hv_pmos w=1u l=0.5u                 $ recharges the capacitor from PRE while off
 XWT W PRE T W sg13_hv_pmos w=0.3u l=0.5u               $ well to T while T is a threshold above PRE
 XWP W G PRE W sg13_hv_pmos w=0.3u l=0.5u               $ well to PRE while the switch is open
-XCWT W T cap_cmim w=2.6u l=2.6u                        $ 10 fF, with XCWP holds W midway while T and PRE are within a threshold
-XCWP W PRE cap_cmim w=2.6u l=2.6u                      $ 10 fF
+XCWT W T cap_cmim w=3.7u l=3.7u                        $ 20 fF; with XCWP, W takes two thirds of T's move while T and PRE are within a threshold
+XCWP W PRE cap_cmim w=2.6u l=2.6u                      $ 10 fF, for a boost that leaves T under PRE at low VCT
 XPT G X T T sg13_hv_pmos w=2u l=0.5u                   $ drives the switch gate in a few ns
 XPX X G T T sg13_hv_pmos w=0.6u l=0.5u                 $ turns the gate driver off as soon as the gate falls
 XPY X UP PRE W sg13_hv_pmos w=1u l=0.5u                $ lifts the driver's gate before the gate clamp starts

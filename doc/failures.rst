@@ -176,9 +176,11 @@ Doubler
   sat 0.58 V over W. XWP now takes its gate from G, holding W at PRE while
   the switch is open. A switch gated by OFF that held W at T for the whole
   boost failed at tt with VCT at 0.3 V, where the charge shared with the gate
-  leaves T 0.34 V under PRE (0.38 V forward, wake at tt). Two 10 fF
-  capacitors from W to T and to PRE now hold W midway while T and PRE are
-  within a threshold of each other.
+  leaves T 0.34 V under PRE (0.38 V forward, wake at tt). Capacitors from W
+  to T and to PRE now carry W along while T and PRE are within a threshold of
+  each other. With 10 fF to each, W took half of T's move and stress_run at
+  slow read 0.396 V on S4's boost. 20 fF to T and 10 fF to PRE share the
+  margin between the two cases.
 - A three-diode output limit pulled a stored 2.0 V VOUT to 1.67 V in 45 us.
   Fixed with a current sink at the foot of the stack, about 27 nA from VOUT.
 - The limit detector's output rested at mid-rail near the limit, so the series
