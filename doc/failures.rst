@@ -169,7 +169,7 @@ Doubler
 - At every halt XNDIS emptied VBST while VPRE still held 1.5 to 1.8 V, which
   drained through XFF's drain junction. XFX, on HALT, now empties VPRE well
   before VBST.
-- In the whole macro XPC's well was left behind as VBST filled: T and PRE rose
+- XPC's well was left behind as the booster filled VBST: T and PRE rose
   together through XPC, so neither well switch turned on, and W stayed near
   1.1 V under a VBST of 1.78 V (clkgen bench at slow). At slow with VCT at
   0.6 V the boost itself is under one threshold, so XWT never turned on and T
