@@ -117,6 +117,17 @@ Ring oscillator
   to 0.4 MHz: the shaper coupled 18 fF onto the PMOS bias line and CLKB 5 fF
   onto PBIAS. Fixed by spreading the trunks and keeping empty tracks beside
   the bias and high-impedance nets.
+- Open: the lot's linearity row missed in the CI run of commit a4c73ef, with
+  8.97% in sample 20 at slow against 8% (the other 29 samples 0.30 to
+  6.13%). The stop comparator's five new power-up devices changed every
+  sample's mismatch draw, and the draw before them gave at most 4.79%. Sample
+  20 runs 30% above the mismatch-free frequency at VCT 0.5 V, and its f/VCT
+  falls from 2.79 to 2.58 and 2.34 MHz/V at 0.3, 0.5 and 1.0 V. A rerun of
+  that sample's deck with VDIV and VR saved put VR only 1.8 mV above VDIV, so
+  the spread lies past the OTA, in the IRING mirror or the ring's starving
+  copies, where a threshold mismatch weighs more in weak inversion than at the
+  higher currents. Which device carries it was not measured, and no repair
+  has been tried yet.
 
 Clock generator
 ---------------
