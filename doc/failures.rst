@@ -124,10 +124,13 @@ Ring oscillator
   20 runs 30% above the mismatch-free frequency at VCT 0.5 V, and its f/VCT
   falls from 2.79 to 2.58 and 2.34 MHz/V at 0.3, 0.5 and 1.0 V. A rerun of
   that sample's deck with VDIV and VR saved put VR only 1.8 mV above VDIV, so
-  the spread lies past the OTA, in the IRING mirror or the ring's starving
-  copies, where a threshold mismatch weighs more in weak inversion than at the
-  higher currents. Which device carries it was not measured, and no repair
-  has been tried yet.
+  the spread lies past the OTA. A rerun of the same deck with mm_ok=0 on the
+  stop comparator's XMPD alone, whose instance comes before the ring's, gave
+  0.950 MHz at 0.5 V: the ring's devices then took other draws, and the
+  comparator does not set the frequency, so the ring's own draw carries the
+  spread, where a threshold mismatch weighs more in weak inversion than at
+  the higher currents. Which ring device carries it was not found, and no
+  repair has been tried yet.
 
 Clock generator
 ---------------

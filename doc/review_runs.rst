@@ -154,24 +154,69 @@ they run on schematics.
 Held comparator
 ---------------
 
-``make s4-held`` runs collapse on a copy of the tree whose S4 comparator is held closing
-(tests/cases/review/s4_comparator_held.patch), at tt and slow. The copy was
-made as that target does. At tt (copy of commit 1c9b5aa, uic deck) it pushed
-0.377 nC back into VCT, and RUN did not fall within the 60 us run, so
-collapse_back and collapse_run failed as they must. VCT stayed at 0.296 V at
-the end, where the fast bleed cuts in. The run took about 910 s.
+``make s4-held`` builds a copy of the tree whose S4 comparator is held closing
+(tests/cases/review/s4_comparator_held.patch) and runs restart, doubler_back
+and collapse there at tt and slow. Every back-charge bench holds VOUT on the
+node's 10 nF storage, so a held S4 has charge to return, and each of its rows
+must fail on the copy. The whole target takes about 95 minutes, and it was not
+run from start to finish. Each of its steps was run with the target's own
+command in a copy built by the same steps as ``patched_copy``, on the tree of
+the commit named. These trees hold neither the booster's well switches nor
+the stop comparator's power-up devices.
 
-At slow (copy of commit 63bfdca, ``signoff sim benches/review.toml collapse
---corner slow -j 2`` in the copy, with the 30 minutes that collapse may now
-take) the copy pushed back 0.447 nC and RUN did not fall, with VCT at 0.292 V
-at 60 us, so collapse_back and collapse_run failed again. The collapse_high
-point (VCT from 1.0 V, VOUT stored at 2.0 V) pushed back only 0.026 nC, under
-the 0.1 nC of collapse_high_back, and RUN had not fallen by 60 us, with VCT at
-0.166 V. With VOUT at 2.0 V, above the output limit (stress_run's VOUT peaked at
-1.86 V at slow), the doubler stops switching S4, so a held S4 comparator has
-little charge to return there.
-collapse_high_back therefore guards the output limit rather than the
-comparator, and this copy does not show that it can fail; the copy below does.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 44 16 14
+
+   * - bench
+     - corner
+     - figures on the held copy
+     - rows
+     - commit, time
+   * - doubler_back
+     - tt
+     - 1.341 nC from 0.6 V with VOUT at 1.1 V, 1.717 nC from 1.0 V with VOUT
+       40 mV under the output limit
+     - doubler_back, doubler_back_high: fail
+     - ddb4f03, 222 s
+   * - doubler_back
+     - slow
+     - 1.045 and 1.544 nC
+     - both fail
+     - 92f95e9, 132 s
+   * - restart
+     - tt
+     - 0.150 nC pushed back; RUN never fell; VCT from 0.325 V at the first
+       phase to 0.306 V at the end
+     - restart_back, restart_run: fail; restart_vct: met
+     - ddb4f03, 2003 s
+   * - restart
+     - slow
+     - 0.180 nC; RUN never fell; VCT rose 28.8 mV (0.2859 to 0.3147 V)
+     - restart_back, restart_run, restart_vct: fail
+     - 43cb06c, 1707 s
+   * - collapse_high
+     - slow
+     - VOUT stored at 1.67 V: 0.957 nC; RUN never fell; VCT 0.292 V at 60 us
+     - collapse_high_back, collapse_high_run: fail
+     - 89d9391, 1590 s
+
+On the held copy at tt, doubler_back's high point showed S4 closing in every
+cycle and VOUT draining from 1.4966 to 1.419 V; on the product S4 closed only
+while VCT was above about 0.75 V and VOUT stayed at 1.4966 V. Collapse at tt
+and the collapse point from 0.6 V at slow were not rerun on the copy. Before
+the 10 nF storage, the copy had failed both collapse rows at tt (copy of
+commit 1c9b5aa, 0.377 nC, RUN not falling in 60 us) and at slow (copy of
+63bfdca, 0.447 nC), while doubler_back at tt read 0.069 and 0.026 nC and
+restart at slow 0.0065 nC, all under the limit (R25).
+
+collapse_high once stored VOUT at 2.0 V, above the output limit of every
+corner, where the doubler stops switching S4, and the held copy returned only
+0.026 nC there (R27). It now stores 1.67 V, 40 mV under the slow corner's
+limit of 1.709 V, measured as the DC trip of LIMOK on the doubler's schematic
+(1.535 V at tt and 1.259 V at fast). Both comparator inputs then sit above VDD
+and VDDI while S4 still switches. The limit lies below VBST, which is at least
+1.72 V at slow, so no stored VOUT is both above VBST and under the limit.
 
 ``make s4-limit-held`` runs collapse_high at slow on a second copy whose
 output limit is held as well (tests/cases/review/s4_and_limit_held.patch), so
@@ -182,6 +227,45 @@ not fall, with VCT held at 0.306 V at 60 us, so collapse_high_back and
 collapse_high_run failed as they must. The run took 1772 s of the 30 minutes
 that collapse may take, with three to six other runs on the machine; an
 earlier attempt beside a CI run did not finish within them.
+
+Power-up in the dark
+--------------------
+
+``make dark-undone`` builds a copy whose stop comparator has lost its power-up
+devices (XMPU, XMFT, XCK, XMPK and XMPD) in the schematic and the drawn core
+(tests/cases/review/dark_fix_undone.patch), and runs dark there at tt and
+fast. On the tree of commit 1c91b71 it took 165 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - case
+     - RUN peak
+     - CLK edges
+     - charge from VDD
+   * - tt, VCT 0
+     - 0.22 V
+     - 0
+     - 1.48 pC
+   * - tt, VCT 0.21 V
+     - 1.22 V
+     - 2
+     - 91.7 pC
+   * - fast, VCT 0
+     - 1.34 V
+     - 1
+     - 48.1 pC
+   * - fast, VCT 0.21 V
+     - 1.33 V
+     - 1
+     - 76.7 pC
+
+The dark rows fail in three of the four cases. At tt with VCT at 0 the copy
+stayed quiet in this bench, because STOP had reached 0.92 V when BIASOK came,
+with little margin. The product gave RUN peaks of 0.244 / 0.200 / 0.240 V,
+no CLK edge and 1.59 / 1.08 / 2.21 pC with VCT at 0 at tt / slow / fast
+(commit 7d58328), and CI runs the bench at every corner.
 
 Crossings
 ---------
