@@ -59,8 +59,11 @@ save v(xdut.xdbl.xb1.w) v(xdut.xdbl.xb3.t) v(xdut.xdbl.xb3.w) v(xdut.xdbl.xb4.t)
 * Steps of at most 2 ns: with 8 ns the run stopped with "Timestep too small",
 * from uic at slow at 6.8 us and from the operating point at tt at 4.2 us
 * (doc/failures.rst, whole macro).
+* The uic start from the worst state reaches its first phase about 1.5 us later
+* at tt, so that run goes on 3 us longer to hold the VOUT window.
 if worst > 0
-  tran 10n $&tstop 0 2n uic
+  let tworst = tstop + 3u
+  tran 10n $&tworst 0 2n uic
 else
   tran 10n $&tstop 0 2n
 end
