@@ -221,7 +221,8 @@ run with the source dark as EN rose. A finding whose bench does not exist yet is
      - The transfer PMOS share an n-well switched to the higher pump node, or
        to VBST while the booster is stopped. The refresh pair shares a p-well
        switched to the lower pump node, or to VDDP while both pump nodes are
-       high. HALT empties VPRE with VBST, and XPC's well follows T or PRE.
+       high. HALT empties VPRE ahead of VBST, and XPC's well is switched to T or
+       PRE and carried between them by two small capacitors.
      - ``wake`` (row wake_junction, in CI) and ``stress_run`` (row
        stress_run_junction, by ``make review``) at every corner
    * - R27

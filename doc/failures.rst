@@ -117,7 +117,7 @@ Ring oscillator
   to 0.4 MHz: the shaper coupled 18 fF onto the PMOS bias line and CLKB 5 fF
   onto PBIAS. Fixed by spreading the trunks and keeping empty tracks beside
   the bias and high-impedance nets.
-- Open: the lot's linearity row missed in the CI run of commit a4c73ef, with
+- Open: the lot's linearity row missed in the CI runs of commits a4c73ef and b62a0aa, with
   8.97% in sample 20 at slow against 8% (the other 29 samples 0.30 to
   6.13%). The stop comparator's five new power-up devices changed every
   sample's mismatch draw, and the draw before them gave at most 4.79%. Sample

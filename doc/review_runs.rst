@@ -1,155 +1,198 @@
 Review runs outside CI
 ======================
 
-CI has a budget of 120 core-minutes, and the benches of the locked rows take
-most of it. The benches below answer findings of the design review
-(doc/design_review.rst), check one block alone, or were moved out of CI for its
-budget (halt, clkgen, accept and linearity). They are run by ``make review``, each through
-``signoff sim benches/review.toml BENCH`` at every corner that its rows name.
-Their rows stay in ``signoff/wasvco.toml``; CI does not run their benches, so
-it lists them in ``signoff/pending`` with the figures below, met or not.
+Every locked row runs in CI, whose budget is 180 core-minutes. The benches
+below answer findings of the design review (doc/design_review.rst) or check one
+block alone, and together they would take about twice that budget, so they are
+run by ``make review``, each through ``signoff sim benches/review.toml BENCH``
+at every corner that its rows name. Their rows stay in ``signoff/wasvco.toml``;
+CI does not run their benches, so it lists them in ``signoff/pending`` with
+the figures below, met or not.
 
-The figures come from runs of 2026-12-23. In every whole-macro bench the core
-(vtoi, ring and stopcmp) was its extracted layout (build/core.gds), and the
-other blocks were schematics. Each bench was one ``signoff sim`` call over its
-corners, two runs at a time, with the commit named in the table; e4f31f5 has
-CFLY and COUT at 25 pF, and cdb2e56 adds the stop comparator's repair
-(doc/failures.rst). Time is the wall time of each run while five to eight
-runs shared the machine's eight cores.
+The figures come from runs of 2026-12-24 on the tree of commit a4c73ef, which
+holds the booster's well switches (R26) and the stop comparator's power-up
+devices (R28). wakeworst at tt failed there, since its run ended before the
+VOUT window, and ran again with the deck of commit b62a0aa, which goes on 3 us
+longer from the worst state. Each (bench, corner) was one ``signoff sim
+benches/review.toml BENCH --corner CORNER`` call with its own run folder, seven
+to ten at a time on the machine's eight cores, so the times below, the wall
+time of each ngspice run, run long. In every whole-macro bench the core (vtoi,
+ring and stopcmp) is its extracted layout and the other blocks are
+schematics. The benches ring, doubler, doubler_back and clkgen take blocks
+alone, so they run on schematics.
+
+CI
+--
+
+The CI run of commit b62a0aa (``.ci/run`` on a clean clone with an empty HOME,
+on the eight cores of this machine, with up to five review runs of the table
+below finishing beside it for its first ten minutes) took 136.1 core-minutes
+of processor time against the budget of 180, and 1215 s of wall time. Every
+locked row that is built ran in it. The wall time of each ngspice run, from its
+command to its last output:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - bench
+     - runs
+     - time, s (tt / slow / fast)
+   * - accept
+     - tt
+     - 801
+   * - clock05
+     - every corner
+     - 471 / 487 / 470
+   * - pump06
+     - every corner
+     - 594 / 625 / 541
+   * - linearity
+     - every corner
+     - 376 / 419 / 373
+   * - wake
+     - every corner
+     - 389 / 377 / 365
+   * - dark
+     - every corner, VCT 0 and 0.21 V
+     - 55 to 58 each, 340 in all
+   * - start
+     - every corner
+     - 38 / 27 / 41
+   * - off
+     - fast
+     - 23
+   * - lot
+     - slow, 30 samples and their mismatch-free runs
+     - 1474 in all, 65 at most
+   * - stop
+     - slow, 30 samples
+     - 125 in all
+   * - core05 (signoff/core.toml)
+     - every corner
+     - 86 / 72 / 60
+
+The fault runs (stop_hysteresis_short on the lot's stop bench, mirror_pattern
+on core05) and the builds, extraction, DRC and LVS take the rest. signoff
+starts the runs in the order of the locked rows, so the acceptance ramp, the
+longest, starts only once the first of clock05, linearity and pump06 ends,
+about eight minutes in, and sets the wall time. The model's block runs and its
+one whole-macro run per corner, and the sequencer's flow, must fit in the
+44 core-minutes left.
 
 Review benches
 --------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 38 20 10 12
+   :widths: 14 10 40 20 16
 
    * - bench
      - finding
      - figures (tt / slow / fast)
      - rows
-     - commit
      - time, s
-   * - linearity
-     - locked row
-     - f/VCT within 1.26 / 1.96 / 1.17% of its mean over the eight steps
-       from 0.3 to 1.0 V
-     - f_linearity: met
-     - df0e1e1, in CI
-     - 328 / 337 / 335
-   * - accept
-     - locked row
-     - tt only: f/VCT within 2.15% of its mean over 23 cycles from VCT 0.308
-       to 0.989 V; no runt after the first phase
-     - accept_tracking, accept_runts: met
-     - 0ddf214
-     - 793
    * - wakevdd
      - R14
-     - VDD at 90% to the first phase 19.46 / 23.02 / 14.60 us; 8 / 8 / 8 ring
+     - VDD at 90% to the first phase 19.66 / 23.51 / 14.85 us; 8 / 8 / 8 ring
        cycles before it
      - wakevdd_time, wakevdd_cycles: met
-     - 63bfdca
-     - 721 / 716 / 825
+     - 798 / 795 / 858
+   * - wakevddworst
+     - R14
+     - the same from the flip-flops' worst power-up state: 19.68 / 23.44 /
+       14.78 us; 8 / 8 / 8 cycles
+     - wakevddworst_time, wakevddworst_cycles: met
+     - 828 / 829 / 978
    * - wakeworst
      - R14
-     - EN to the first phase 20.99 / 24.38 / 19.45 us; 8 / 8 / 8 ring cycles;
-       VOUT 0.350 / 0.388 / 0.336 V over the fourth cycle after the phase
+     - EN to the first phase from the worst state 22.37 / 24.83 / 20.87 us; 8 / 8 / 8 ring
+       cycles; largest junction forward bias 0.312 / 0.323 / 0.344 V
      - wakeworst_time, wakeworst_cycles: met
-     - e4f31f5, slow 63bfdca
-     - 312 / 36 / 345
+     - 465 / 467 / 406
    * - restart
-     - R16
-     - slow only: 1.9e-4 nC pushed back into VCT over 6 to 56 us; first phase
-       at 38.7 us, VCT 0.292 V and VOUT 0.691 V at the end
-     - restart_back: met
-     - e4f31f5
-     - 495
+     - R16, R25
+     - slow only: 0.0024 nC pushed back into VCT; first phase at 38.1 us,
+       fade from 44 us, RUN falling at 106.2 us; VCT 0.286 V at the phase and
+       0.199 V at the end, so no rise; VOUT 0.699 V at the end
+     - restart_back, restart_run, restart_vct: met
+     - 1442
    * - collapse
-     - R4
-     - 0.0099 / 0.0111 / 0.0147 nC pushed back; RUN fell at every corner, the
-       run ending at 40.2 / 53.8 / 36.5 us
+     - R4, R23
+     - 0.0116 / 0.0115 / 0.0139 nC pushed back; RUN fell at every corner, the
+       run ending at 40.7 / 54.4 / 37.0 us
      - collapse_back, collapse_run: met
-     - cdb2e56, fast 0ddf214
-     - tt 900 or less / 1033 / 726
+     - 1832 / 1143 / 759
    * - collapse_high
-     - R15
-     - slow only: 0.0258 nC pushed back; RUN fell, the run ending at 55.8 us
-       with VCT at 0.181 V
+     - R15, R27
+     - VOUT stored at 1.67 V, VCT from 1.0 V: 0.0227 nC at slow, RUN falling
+       at 56.6 us; the same point gave 0.0234 nC at tt and 0.0256 nC at fast,
+       outside its rows' corners
      - collapse_high_back, collapse_high_run: met
-     - cdb2e56
-     - 1429
+     - 1669 at slow
    * - stress_run
-     - R12, R18
-     - worst hv device 3.06 / 3.18 / 2.98 V; worst LV device 1.53 / 1.62 /
-       1.46 V
-     - stress_run_hv, stress_run_lv: met
-     - e4f31f5
-     - 579 / 528 / 621
+     - R12, R18, R26
+     - worst hv device 3.036 / 3.179 / 2.970 V; worst LV device 1.524 /
+       1.613 / 1.484 V; largest junction forward bias 0.310 / 0.351 /
+       0.333 V
+     - stress_run_hv, stress_run_lv, stress_run_junction: met
+     - 575 / 537 / 709
    * - stress_vdd
-     - R17, R18
-     - worst hv device 3.06 / 3.18 / 2.97 V; worst LV device 1.53 / 1.62 /
-       1.46 V
-     - stress_vdd_hv, stress_vdd_lv: met
-     - e4f31f5
-     - 545 / 481 / 370
+     - R17, R18, R26
+     - worst hv device 3.036 / 3.179 / 2.970 V; worst LV device 1.524 /
+       1.608 / 1.484 V; largest junction forward bias 0.310 / 0.350 /
+       0.225 V
+     - stress_vdd_hv, stress_vdd_lv, stress_vdd_junction: met
+     - 709 / 592 / 511
    * - halt
      - own row
-     - fast only: 53.3 nA from VDD with EN high and VCT at 0
+     - fast only: 54.5 nA from VDD with EN high and VCT at 0
      - halt_idd: met
-     - cdb2e56
-     - about 200
+     - 282
    * - clkgen
      - own row
-     - slow only: VBST at least 1.722 V under the switches' load
+     - slow only: VBST at least 1.7185 V under the switches' load
      - vbst_slow: met
-     - e4f31f5
-     - 173
+     - 219
+   * - doubler_back
+     - R25
+     - VOUT on 10 nF: 0.0164 / 0.0163 / 0.0377 nC from 0.6 V with VOUT at
+       1.1 V; 0.0220 / 0.0256 / 0.0381 nC from 1.0 V with VOUT 40 mV under
+       the corner's output limit (1.49 / 1.67 / 1.22 V)
+     - doubler_back, doubler_back_high: met
+     - 219 / 153 / 245
    * - ring
      - block
      - f/IRING deviation 0.04 / 1.84 / 0.34%; start 4.01 / 3.47 / 4.13 us
      - ring_tracking, ring_start_block: met
-     - 22cd06e
-     - 114 / 130 / 102
+     - 114 / 130 / 102, commit 22cd06e
    * - doubler
      - block
-     - VOUT minimum 1.047 / 1.012 / 1.062 V; highest gate 2.56 / 2.37 /
+     - VOUT minimum 1.047 / 1.012 / 1.059 V; highest gate 2.55 / 2.34 /
        2.66 V
      - doubler_vout, doubler_gate: met
-     - e4f31f5
-     - 237 / 173 / 285
-   * - doubler_back
-     - block
-     - 0.016 / 0.017 / 0.038 nC from 0.6 V; 0.026 / 0.028 / 0.044 nC from
-       1.0 V
-     - doubler_back, doubler_back_high: met
-     - cdb2e56
-     - 91 / 65 / 111
+     - 271 / 206 / 314, commit c1f6b39
 
-wakeworst's uic start stopped at slow with "Timestep too small" under steps of
-at most 8 ns, and ran to the end with 2 ns (doc/failures.rst); its tt and fast
-figures come from the 8 ns run, which the deck no longer uses. doubler_back at
-tt stopped the same way with 10 ns steps once CFLY was 25 pF, and now steps at
-most 5 ns.
+ring and doubler were not rerun on a4c73ef. The ring is unchanged since commit
+22cd06e, and the doubler's circuit of commit c1f6b39 is the one merged into
+a4c73ef.
 
-The operating point of the whole macro does not converge with the extracted
-core in collapse and restart at tt and slow, and the transient fallback fails
-as well. Both decks start from ``uic`` with VCT and VOUT set by ``.ic``. The
-tt figures come from one run of the repaired comparator, whose time was not
-recorded. The fast figures come from ``signoff sim benches/review.toml
-collapse --corner fast`` on the tree of commit 0ddf214, which also ran the
-collapse_high point at fast, outside its row's corners: 0.0254 nC pushed back,
-RUN falling and the run ending at 38.2 us (1001 s).
+The worst LV device of stress_run at slow is XN5 of the sequencer's RDY
+flip-flop (xseq.xff_rdy, sg13g2_dfrbp_1) at 1.613 V, and that of stress_vdd at
+slow XN0 of the sequencer's three-input NAND (xseq.xu1, sg13g2_nand3_1) at
+1.608 V. The earlier figure of 1.62 V at slow, from commit e4f31f5, did not
+keep its device. The worst hv device at slow is XPT of S4's bootstrapped gate
+(xdbl.xb4.xpt).
 
-At slow the fade starts at 28 us, so RUN falls near 50 us even on the
-schematic, and collapse and collapse_high there take 17 and 24 minutes.
-benches/review.toml lets collapse take 30 minutes, since the 15-minute limit
-of one run is CI's. Before the comparator's repair, RUN fell 15 to 26 us later
-on the drawn core than on the schematic, and neither slow run finished within
-15 minutes.
-
-The benches ring, doubler, doubler_back and clkgen take the blocks alone, so
-they run on schematics.
+Whole-macro runs step at most 2 ns. The operating point of the whole macro
+does not converge with the extracted core in collapse and restart, and the
+transient fallback fails as well, so both decks start from ``uic`` with VCT
+and VOUT set by ``.ic``. At slow the fade starts at 28 us, so RUN falls near
+50 us even on the schematic, and collapse may take 30 minutes, restart 40.
+wakevddworst at fast did not finish within the 15 minutes that the review
+benches then allowed with eight runs on the machine; they now allow 25, as CI
+does, and the figure above comes from a second run. The lean of the worst power-up state was not checked to survive until
+VDDI rises in wakevddworst, whose figures lie close to wakevdd's.
 
 Held comparator
 ---------------

@@ -40,66 +40,61 @@ the clock holds its window at the crossings of supply, process and temperature.
 ## Results
 
 The core (V-to-I converter, reference, ring and stop comparator) is drawn by `layout/core.tcl`.
-Every whole-macro bench simulates its extracted netlist with the other blocks as transistors,
-and the table gives those figures beside the ones of the core's schematic. The drawn core runs
-the clock at about 0.86 times the schematic's frequency, mostly through the wiring of the ring's
-stage nodes.
+Every whole-macro bench simulates its extracted netlist with the other blocks as transistors;
+signoff's table calls those rows "met on the schematic" because the blocks outside the core
+are schematics. The drawn core runs the clock at about 0.86 times the schematic's frequency,
+mostly through the wiring of the ring's stage nodes.
 
-Runs named in the table:
+The figures below come from the CI run of commit b62a0aa on 2026-12-24 (`.ci/run` on a clean
+clone with an empty HOME), which ran every locked row except the model's and the sequencer's,
+which are not built yet. core_f05 comes from its `signoff run signoff/core.toml`, which also
+gave zero DRC errors in the kit's KLayout deck and an LVS match. Rows marked blocks take the
+blocks alone (vtoi, ring, stopcmp) on their schematics.
 
-- **drawn**: the CI run of commit df0e1e1 on 2026-12-24 (`.ci/run` on a clean clone), with
-  the drawn core, CFLY and COUT at 25 pF and the repaired stop comparator. core_f05 comes from
-  its `signoff run signoff/core.toml`. That run still held the linearity bench, which has since
-  moved to `make review`. accept_tracking and accept_runts come from `signoff sim
-  benches/review.toml accept --corner tt` on the tree of commit 0ddf214, halt_idd from
-  `signoff sim benches/review.toml halt --corner fast` on commit cdb2e56 (doc/review_runs.rst).
-  signoff's table calls the whole-macro rows "met on the schematic" because the blocks outside
-  the core are schematics.
-- **schematic**: the CI run of commit fe51a4a (`.ci/run` on a clean clone), where the core was
-  still simulated from its schematic and CFLY and COUT were 20 pF. pump06 at slow timed out
-  there, so its figure comes from a `signoff sim` run of the same deck on commit e0559f5.
-- **blocks**: rows whose benches take the blocks alone (vtoi, ring, stopcmp, clkgen) have one
-  figure. loop_margin and the lot rows come from the CI run of df0e1e1, vbst_slow from
-  `signoff sim benches/review.toml clkgen` on commit e4f31f5.
-
-| row | limit | tt (drawn / schematic) | slow (drawn / schematic) | fast (drawn / schematic) |
+| row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f_vct05 | 0.5 to 1.6 MHz | 0.700 / 0.814 MHz | 0.836 / 0.962 MHz | 0.726 / 0.846 MHz |
-| f_linearity | at most 8% | 1.26 / 0.72% | 1.96 / 4.18% | 1.17 / 1.84% |
-| vout_vct06 | at least 0.95 V | 1.032 / 1.019 V | 1.021 / 1.007 V | 1.014 / 1.002 V |
-| power | at most 10 uW | 6.74 / 7.16 uW | | |
-| accept_tracking, accept_runts | at most 8%, none | 2.15%, 0 / 7.63%, 0 | | |
-| idd_off | at most 100 nA | | | 0.48 / 0.48 nA |
-| wake | at most 40 us | 19.87 / 17.09 us | 24.29 / 18.05 us | 18.75 / 16.37 us |
-| wake_cycles (own) | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 |
-| wake_rail (own) | at most 50 mV | 14.4 / 14.4 mV | 8.4 / 7.8 mV | 24.0 / 29.4 mV |
-| wake_vout03 (own) | at least 0.3 V | 0.349 / 0.332 V | 0.386 / 0.372 V | 0.334 / 0.321 V |
-| ring_start | at most 10 us | 0.29 / 0.22 us | 5.91 / 2.28 us | 0.10 / 0.10 us |
-| halt_idd (own) | at most 100 nA | | | 53.3 / 52.7 nA |
-| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.709 MHz | 0.848 MHz | 0.742 MHz |
+| f_vct05 | 0.5 to 1.6 MHz | 0.701 MHz | 0.837 MHz | 0.728 MHz |
+| f_linearity | at most 8% | 1.15% | 1.91% | 1.15% |
+| vout_vct06 | at least 0.95 V | 1.032 V | 1.037 V | 1.014 V |
+| wake | at most 40 us | 20.90 us | 24.68 us | 19.64 us |
+| wake_cycles (own) | at least 8 | 8 | 8 | 8 |
+| wake_rail (own) | at most 50 mV | 14.8 mV | 8.8 mV | 30.3 mV |
+| wake_vout03 (own) | at least 0.3 V | 0.350 V | 0.386 V | 0.334 V |
+| wake_junction (own) | at most 0.4 V | 0.309 V | 0.323 V | 0.339 V |
+| ring_start | at most 10 us | 1.32 us | 6.37 us | 0.91 us |
 | loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
-| lot_frequency (blocks, 30 samples) | at most 40% | | 19.5% (sample 2) | |
-| lot_linearity (blocks, 30 samples) | at most 8% | | 4.79% (sample 15) | |
+| power | at most 10 uW | 6.85 uW | | |
+| accept_tracking, accept_runts | at most 8%, none | 1.59%, 0 | | |
+| idd_off | at most 100 nA | | | 0.48 nA |
+| dark_run (own), VCT 0 / 0.21 V | at most 0.4 V | 0.244 / 0.247 V | 0.200 / 0.203 V | 0.240 / 0.240 V |
+| dark_charge (own), VCT 0 / 0.21 V | at most 5 pC | 1.59 / 1.59 pC | 1.08 / 1.07 pC | 2.21 / 2.23 pC |
+| dark_clk (own), VCT 0 / 0.21 V | no edge | 0 / 0 | 0 / 0 | 0 / 0 |
+| lot_frequency (blocks, 30 samples) | at most 40% | | 30.3% (sample 20) | |
+| lot_linearity (own, blocks, 30 samples) | at most 8% | | 8.97% (sample 20), missed | |
 | lot_stop, lot_restart (blocks, 30 samples) | at least 0.200 V, at most 0.250 V | | 0.2068 V, 0.2419 V | |
-| vbst_slow (own, blocks) | at least 1.7 V | | 1.722 V | |
+| core_f05 (drawn core alone) | 0.5 to 1.6 MHz | 0.713 MHz | 0.848 MHz | 0.744 MHz |
 
-Every row in the table is met. The power row is taken at tt alone. core_f05 comes from
-`signoff run signoff/core.toml`, which also gave zero DRC errors in the kit's KLayout deck and
-an LVS match. The rows of `make review` (linearity, the acceptance ramp, stress, collapse,
-restart, wake from VDD and from the worst power-up state, the blocks alone, halt and the
-booster) are not run in CI, whose budget is 120 core-minutes. They stand in `signoff/pending`,
-and doc/review_runs.rst gives their last figures, with the runs at the crossings of supply,
-process and temperature. The CI run of df0e1e1 took 121.3 core-minutes with the linearity
-bench still in it, and that of 3665d1d, without it, 105.4 core-minutes and 900 s of wall time
-(doc/failures.rst).
+Every row in the table is met except lot_linearity, an own row of the design review (R24): one
+of the 30 samples (sample 20) runs 30% above the mismatch-free frequency, and the ring's own
+mismatch draw bends its f/VCT to 8.97% (doc/failures.rst). It stands in `signoff/pending`. The
+power row is taken at tt alone. The dark rows raise EN with VCT at 0 and at 0.21 V, inside the
+hysteresis, and show that the stop comparator powers up halted (R28).
 
-doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of
-`signoff sim benches/review.toml accept --corner tt` on the tree of commit 0ddf214, on the drawn
-core (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`; `make accept-plot` reruns it).
+CI took 136.1 core-minutes of its budget of 180 and 1215 s of wall time on eight cores
+(doc/review_runs.rst gives each run's time). The benches of `make review` (wake from VDD and
+from the worst power-up state, restart, collapse, stress, halt, the booster and the blocks
+alone) would take about twice that budget and are not run in CI. Their rows stand in
+`signoff/pending`, and doc/review_runs.rst gives their last figures, the copies with a
+deliberate fault on which their rows fail, and the runs at the crossings of supply, process
+and temperature.
+
+doc/accept_tt.png plots f and f/VCT against the pin voltage from the accept run at tt of that
+CI run (made by `python3 -m wasvco.plot_accept RUN doc/accept_tt.png`; `make accept-plot` reruns
+it).
 
 ![f against VCT, acceptance ramp at tt](doc/accept_tt.png)
 
-The drawn core, 40301 um2, from the GDS that `make layout` builds (picture by `make layout-plot`):
+The drawn core, 41030 um2 in the CI run named above, from the GDS that `make layout` builds (picture by `make layout-plot`):
 
 ![the drawn core](doc/core_layout.png)
 
@@ -112,11 +107,13 @@ make accept-plot    # acceptance ramp at typical, plots f against VCT into doc/a
 make check          # builds from source, runs signoff on every configuration, runs the tests
 ```
 
-The acceptance bench takes about 12 minutes of one core. `make review` runs the benches that CI
+The acceptance bench takes about 14 minutes of one core. `make review` runs the benches that CI
 leaves out (benches/review.toml), `make crossings` runs clock05, pump06 and wake at the four
-crossings of benches/crossings.toml. `make s4-held` runs the collapse bench on a copy whose
-S4 comparator is held closing, and `make s4-limit-held` runs collapse_high on a copy whose output
-limit is held too (doc/review_runs.rst). Each takes over half an hour of wall time.
+crossings of benches/crossings.toml. `make s4-held` runs restart, doubler_back and collapse on
+a copy whose S4 comparator is held closing, `make s4-limit-held` runs collapse_high on a copy
+whose output limit is held too, and `make dark-undone` runs the dark bench on a copy whose stop
+comparator has lost its power-up devices (doc/review_runs.rst). Each but the last takes over
+half an hour of wall time.
 
 `make check` is the test command that CI runs (`.ci/run`). It needs ngspice, Yosys, Magic,
 KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool.
