@@ -15,6 +15,9 @@ high: VDDI feeds the V-to-I converter, the ring and the sequencer, and VDDP the 
 the gate-drive booster and the doubler, so the booster's charge steps stay off the ring's rail.
 RSET is rppd, whose spread over the corners is about 1.2 times against 1.9 times for rhigh, so
 the clock holds its window at the crossings of supply, process and temperature.
+The booster's transfer and refresh pairs sit in wells switched to their pump nodes, so no
+junction is forward-biased as VBST fills or empties, and the stop comparator powers up in its
+halted state, so EN rising with the source dark gives no RUN pulse and no clock edge.
 
 ```
  VCT ──┬──────────────────────────────────────────────┬───────────────┐
