@@ -129,8 +129,16 @@ Ring oscillator
   0.950 MHz at 0.5 V: the ring's devices then took other draws, and the
   comparator does not set the frequency, so the ring's own draw carries the
   spread, where a threshold mismatch weighs more in weak inversion than at
-  the higher currents. Which ring device carries it was not found, and no
-  repair has been tried yet.
+  the higher currents. Which ring device carries it was not found.
+  Two trials on a scratch copy of the tree, with the ring's schematic changed
+  and the lot run at slow by ``signoff sim signoff/wasvco.toml lot --corner
+  slow --samples 30``, point at the repair. The starving NMOS diode and
+  copies at 4/4 um (four times the area) brought sample 20 to 16.5% off the
+  mismatch-free frequency and still 8.14%. With the PMOS diode and pull-ups
+  at four times the area as well (4/2 and 10/2 um), sample 20 gave 15.3% and
+  7.60%, the worst of the 30, and the mismatch-free frequency rose from 0.988
+  to 1.067 MHz. Neither change is in the product, since the ring is drawn in
+  the core and the whole-macro rows were not rerun with it.
 
 Clock generator
 ---------------
