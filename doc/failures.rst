@@ -592,6 +592,15 @@ at 0.187 V.
   review`` as well. CI still sees the clock's tracking in part, through
   clock05 at every corner and the lot's three points in each sample. The CI
   run of 3665d1d then took 105.4 core-minutes and 900 s of wall time.
+- wakeworst at tt on the tree of commit a4c73ef voided its run: the uic start
+  from the worst state reached its first phase at 23.4 us, 1.4 us later than
+  before the comparator's halted power-up, and the run ended at 32.5 us before
+  the fourth clock edge after the phase that closes the VOUT window. The worst
+  state's run now goes on 3 us longer (commit b62a0aa), and gave 22.37 us and
+  8 cycles. In the same set of review runs wakevddworst at fast did not finish
+  within the 15 minutes that the review benches allowed, with eight to ten runs
+  on the eight cores; whole-macro review runs may now take 25 minutes, as in
+  CI, and the second run took 978 s.
 - With the stop comparator powering up halted, accept at tt read 13.1%
   (``signoff sim signoff/wasvco.toml accept --corner tt`` on the tree of
   commit 1c91b71). The operating point of the whole macro fails, and the
