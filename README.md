@@ -65,7 +65,7 @@ blocks alone (vtoi, ring, stopcmp) on their schematics.
 | wake_vout03 (own) | at least 0.3 V | 0.350 V | 0.386 V | 0.334 V |
 | wake_junction (own) | at most 0.4 V | 0.309 V | 0.323 V | 0.339 V |
 | ring_start | at most 10 us | 1.32 us | 6.37 us | 0.91 us |
-| loop_margin (blocks) | at least 45 deg | 60.3 deg | 62.9 deg | 57.1 deg |
+| loop_margin (blocks) | at least 45 deg | 53.6 deg | 59.2 deg | 46.5 deg |
 | power | at most 10 uW | 6.85 uW | | |
 | accept_tracking, accept_runts | at most 8%, none | 1.59%, 0 | | |
 | idd_off | at most 100 nA | | | 0.48 nA |
@@ -134,7 +134,7 @@ CI prints with its reasons.
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | layout/ | the Magic script that draws the core, its GDS layer fix-up and its picture |
 | benches/ | ngspice testbenches, one per row of the specification or of our own review, and review.toml for those run outside CI |
-| wasvco/ | measurements on simulation output, the lot runner and the sequencer's SPICE writer |
+| wasvco/ | measurements on simulation output, the lot and loop-gain runners and the sequencer's SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the failure notes, the review runs and plots |
 | tests/ | tests of the measurement code, planted faults and the review copies' patches (tests/cases/) |
