@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from wasvco.measure import read_table
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = r"^\s*(?:Error|error:)|interrupted due to error|no such command|Unable to open|Timestep too small"
 
@@ -42,14 +44,7 @@ def open_subckt(netlist, cell, device, net, port):
 
 def read_complex(path, names):
     """Complex columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    if any(len(row) != len(header) for row in rows):
-        raise ValueError(f"{path}: ragged rows")
-    data = np.array(rows, dtype=float)
+    header, data = read_table(path)
     if header[0].lower() != "frequency":
         raise ValueError(f"{path}: the first column is not frequency")
     columns = {}

@@ -3,8 +3,8 @@
 import numpy as np
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Header and numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
@@ -12,7 +12,12 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: no data")
     if any(len(row) != len(header) for row in rows):
         raise ValueError(f"{path}: ragged rows")
-    data = np.array(rows, dtype=float)
+    return header, np.array(rows, dtype=float)
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = read_table(path)
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in columns]
     if missing:

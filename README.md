@@ -19,6 +19,10 @@ The booster's transfer and refresh pairs sit in wells switched to their pump nod
 junction is forward-biased as VBST fills or empties, and the stop comparator powers up in its
 halted state, so EN rising with the source dark gives no RUN pulse and no clock edge.
 
+The stop comparator senses VCT against the threshold pin VREF. VREF is 0.225 V, applied
+through up to 100 kohm. The stop and restart thresholds follow it, and the figures of lot_stop
+and lot_restart hold for that value.
+
 ```
  VCT ──┬──────────────────────────────────────────────┬───────────────┐
        │                         core                  │               │
@@ -52,7 +56,9 @@ The figures below come from the CI run of commit b62a0aa on 2026-12-24 (`.ci/run
 clone with an empty HOME), which ran every locked row except the model's and the sequencer's,
 which are not built yet. core_f05 comes from its `signoff run signoff/core.toml`, which also
 gave zero DRC errors in the kit's KLayout deck and an LVS match. Rows marked blocks take the
-blocks alone (vtoi, ring, stopcmp) on their schematics.
+blocks alone (vtoi, ring, stopcmp) on their schematics. loop_margin comes from
+`signoff sim signoff/wasvco.toml loop` at each corner on commit 0448816, whose bench breaks the
+loop at XMIB's gate and takes the loop gain by double injection, worst over VCT 0.3 to 1.0 V.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -82,6 +88,10 @@ of the 30 samples (sample 20) runs 30% above the mismatch-free frequency, and th
 mismatch draw bends its f/VCT to 8.97% (doc/failures.rst). It stands in `signoff/pending`. The
 power row is taken at tt alone. The dark rows raise EN with VCT at 0 and at 0.21 V, inside the
 hysteresis, and show that the stop comparator powers up halted (R28).
+
+lot_stop and lot_restart are taken with VCT ramped at 0.05 mV/us falling and 0.1 mV/us rising.
+The comparator lags a falling VCT by about 11 us, so a faster collapse halts below the stop
+threshold.
 
 CI took 136.1 core-minutes of its budget of 180 and 1215 s of wall time on eight cores
 (doc/review_runs.rst gives each run's time). The benches of `make review` (wake from VDD and
