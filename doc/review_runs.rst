@@ -80,6 +80,17 @@ about eight minutes in, and sets the wall time. The model's block runs and its
 one whole-macro run per corner, and the sequencer's flow, must fit in the
 44 core-minutes left.
 
+The CI run of commit 2ab062d (``.ci/run`` on a clean clone with an empty HOME,
+on the same eight cores with nothing beside it) took 181.1 core-minutes and
+1630 s of wall time, so it missed the budget by 1.1 core-minutes. Its decks are
+those of b62a0aa but for the loop bench, whose three corners took 4 s in all,
+and every other row gave the figure of the table in the README. Each ngspice
+run took 3 to 80% longer than above: accept 1142 s, clock05 550 to 568 s,
+pump06 710 to 758 s, linearity 410 to 437 s, wake 522 to 547 s, dark 77 to
+100 s a run, start 43 to 63 s, the lot 1833 s and the stop bench 182 s in all.
+The same decks thus cost about a third more processor time in that run, and
+the budget stays on the pending list until a CI run fits it again.
+
 Review benches
 --------------
 
