@@ -10,9 +10,9 @@ CRES vct 0 1n
 
 * DUT AND RING INPUT
 * vtoi_open is vtoi with XMIB's gate on its own port (load) and VR brought out
-* (driver). VINJ sets load - driver for the voltage injection, and IINJ drives
-* 1 A into the driver side for the current injection, so XMIB's gate load stays
-* on the break as in the closed loop.
+* (driver). VINJ sets load - driver for the voltage injection, and IINJ drives a
+* unit current into the driver side for the current injection. Both sides keep
+* their closed-loop loads, so no bias or impedance moves at the break.
 XVTOI vct iring pbias biasok vdda vddi 0 driver load vtoi_open
 XLOAD iring iring 0 0 sg13_lv_nmos w=2u l=2u
 VINJ load driver dc 0 ac 0
