@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
+from wasvco.lot import NUMBER, write_deck
 from wasvco.measure import read_table
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = r"^\s*(?:Error|error:)|interrupted due to error|no such command|Unable to open|Timestep too small"
 
 
@@ -111,15 +111,6 @@ def points(output):
     return found
 
 
-def write_deck(path, template, includes):
-    with open(template) as handle:
-        title, *body = handle.read().splitlines(keepends=True)
-    with open(path, "w") as handle:
-        handle.write(title)
-        handle.writelines(f".include {name}\n" for name in includes)
-        handle.writelines(body)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("template", help="deck whose body follows the model and cell includes")
@@ -138,7 +129,7 @@ def main(argv=None):
         handle.write(opened)
 
     deck = os.path.join(folder, "loop.sp")
-    write_deck(deck, args.template, [header, netlist, opened_path])
+    write_deck(deck, args.template, [f".include {name}" for name in (header, netlist, opened_path)])
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
     with open(os.path.join(folder, "loop.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

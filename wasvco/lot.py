@@ -42,12 +42,13 @@ def linearity_pct(frequencies, volts):
     return ratio_deviation_pct(frequencies, volts)
 
 
-def write_deck(path, template, header, netlist, points):
+def write_deck(path, template, lines):
+    """The template with lines (model and cell includes, parameters) after its title."""
     with open(template) as handle:
         title, *body = handle.read().splitlines(keepends=True)
     with open(path, "w") as handle:
         handle.write(title)
-        handle.write(f".include {header}\n.include {netlist}\n.param points={points}\n")
+        handle.writelines(f"{line}\n" for line in lines)
         handle.writelines(body)
 
 
@@ -78,7 +79,7 @@ def main(argv=None):
     outputs = {}
     for name, models, points in (("sample", header, 3), ("nominal", plain_header, 1)):
         deck = os.path.join(folder, f"{name}.sp")
-        write_deck(deck, args.template, models, netlist, points)
+        write_deck(deck, args.template, [f".include {models}", f".include {netlist}", f".param points={points}"])
         outputs[name] = simulate(deck, os.path.join(folder, f"{name}.log"))
 
     frequencies = [figure(outputs["sample"], f"f{point}_mhz") for point in POINTS]
