@@ -250,7 +250,7 @@ run with the source dark as EN rose. A finding whose bench does not exist yet is
        by ``make dark-undone``, where they fail (doc/review_runs.rst)
    * - R29
      - The loop bench took the closed loop's VR/VDIV as T/(1+T), which reads
-       the margin 4 to 10 degrees high, most at fast.
+       the margin 4 to 11 degrees high, most at fast.
      - loop_margin passes below 45 degrees
      - Double injection at XMIB's gate.
      - ``loop`` at every corner, in CI

@@ -55,17 +55,19 @@ V-to-I converter and reference
   XMSM, under one unit, at about 35 mV/us. The second layout pass cut START
   from about 50 to 10 fF and the other nanoampere nets to 7 to 20 fF (RUN at
   8.6 us), and XMSA went from one unit to two (RUN at 5.4 us).
-- The loop bench read the loop's phase margin 4 to 10 degrees high, most at
-  fast. It took VR/VDIV of the closed loop as T/(1+T), which holds only when
-  VDIV reaches OTAO through the same transfer as VR does. Near the unity-gain
-  frequency it does not: the XMIA side passes through the XMLA/XMLB mirror and
-  the pair's gates load the shared tail. The bench gave 60.3 / 62.9 / 57.1
-  degrees at tt / slow / fast in the CI run of b62a0aa. It now breaks the loop
-  at XMIB's gate and combines a series voltage injection with a shunt current
-  injection (Middlebrook's double injection), which gives 53.6 / 59.2 / 46.5
-  degrees. A break between OTAO and XMF's gate gives the same 46.47 degrees
-  at fast, and a copy with 0.5 pF added on VR gives 14.6 degrees there, so the
-  row can fail. The circuit is unchanged.
+- The loop bench read the loop's phase margin 3.7 to 10.6 degrees high, most
+  at fast. It took VR/VDIV of the closed loop as T/(1+T), which holds only
+  when VDIV reaches OTAO through the same transfer as VR does. Near the
+  unity-gain frequency it does not: the XMIA side passes through the XMLA/XMLB
+  mirror and the pair's gates load the shared tail. The bench gave 60.3 / 62.9
+  / 57.1 degrees at tt / slow / fast in the CI run of b62a0aa. It now breaks
+  the loop at XMIB's gate and combines a series voltage injection with a shunt
+  current injection (Middlebrook's double injection), which gave 53.6 / 59.2 /
+  46.5 degrees in ``signoff sim signoff/wasvco.toml loop`` on commit 0448816.
+  ``python3 -m wasvco.loopgain`` on that run's fast folder gave the same
+  46.47 degrees with the break between OTAO and XMF's gate (``--device XMF
+  --net OTAO``), and 14.6 degrees on a scratch copy of its netlist with 0.5 pF
+  added on VR, so the row can fail. The circuit is unchanged.
 
 Stop comparator
 ---------------
