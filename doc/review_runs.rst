@@ -88,8 +88,11 @@ and every other row gave the figure of the table in the README. Each ngspice
 run took 3 to 80% longer than above: accept 1142 s, clock05 550 to 568 s,
 pump06 710 to 758 s, linearity 410 to 437 s, wake 522 to 547 s, dark 77 to
 100 s a run, start 43 to 63 s, the lot 1833 s and the stop bench 182 s in all.
-The same decks thus cost about a third more processor time in that run, and
-the budget stays on the pending list until a CI run fits it again.
+The same decks thus cost about a third more processor time in that run. The
+CI run of commit 6e9ac31, whose lot runner writes the same decks through a
+shared deck writer, took 188.4 core-minutes and 1642 s, with
+the same figures in every row. The budget stays on the pending list until a
+CI run fits it again.
 
 Review benches
 --------------

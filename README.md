@@ -94,8 +94,9 @@ The comparator lags a falling VCT by about 11 us, so a faster collapse halts bel
 threshold.
 
 CI took 136.1 core-minutes of its budget of 180 and 1215 s of wall time on eight cores in the
-run of b62a0aa. The run of 2ab062d took 181.1 core-minutes and 1630 s, over the budget, with
-each ngspice run 3 to 80% longer on the same decks (doc/review_runs.rst gives each run's time). The benches of `make review` (wake from VDD and
+run of b62a0aa. The runs of 2ab062d and 6e9ac31 took 181.1 and 188.4 core-minutes, over the
+budget, with each ngspice run 3 to 80% longer on the same decks in the first (doc/review_runs.rst
+gives each run's time). The benches of `make review` (wake from VDD and
 from the worst power-up state, restart, collapse, stress, halt, the booster and the blocks
 alone) would take about twice that budget and are not run in CI. Their rows stand in
 `signoff/pending`, and doc/review_runs.rst gives their last figures, the copies with a
